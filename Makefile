@@ -1,0 +1,46 @@
+# AUREL build, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/aurel.toml
+
+# abc hangs when TERM is unset and TMPDIR is long
+export TMPDIR := /tmp
+
+all: build/spice/aurel_ctrl.spice build/ctrl/ready_state.inc
+
+build/ctrl/aurel_ctrl.v: rtl/aurel_ctrl.sv scripts/synth_ctrl.tcl
+	mkdir -p build/ctrl
+	yosys -q -c scripts/synth_ctrl.tcl -l build/ctrl/synth.log
+
+build/spice/aurel_ctrl.spice: build/ctrl/aurel_ctrl.v scripts/ctrl_to_spice.py
+	$(PYTHON) scripts/ctrl_to_spice.py $< $@
+
+build/ctrl/ready_state.inc: build/spice/aurel_ctrl.spice scripts/ctrl_state.py
+	$(PYTHON) scripts/ctrl_state.py $< $@
+
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+deps: build/.deps
+
+# the project's own tests
+test: all deps
+	$(PYTHON) -m pytest -q tests
+
+# the regulator at tt: eco start-up and a normal-range load step, with a plot
+demo: all deps
+	$(PYTHON) scripts/demo.py
+
+# the whole sign-off; the pending list is printed whatever the verdict
+signoff: all
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build/ctrl build/spice build/demo build/.deps
+
+.PHONY: all deps test demo signoff check clean

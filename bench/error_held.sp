@@ -1,0 +1,19 @@
+* AUREL output error, normal range, 100 uA, chopper held in phase A
+.include spice/aurel_ldo.spice
+.include bench/sources.inc
+.include build/ctrl/ready_state.inc
+.include bench/divider_nodeset.inc
+VCLK clk_src 0 0
+VEN en_src 0 {vdd}
+VRANGE range_src 0 {vdd}
+ILOAD vout 0 100u
+
+.control
+set num_threads=1
+save v(vout)
+tran 50n 40u 0 200n
+meas tran vout_avg avg v(vout) from=20u to=40u
+let error = (vout_avg - 1.2)*1e3
+echo "error_mv = $&error"
+.endc
+.end

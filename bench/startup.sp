@@ -1,0 +1,34 @@
+* AUREL start-up from enable, eco range
+.include spice/aurel_ldo.spice
+.include bench/sources.inc
+* The logic counts through this run. At ngspice's default tolerances its flops can
+* miss clock edges, so this deck tightens them.
+.option reltol=1e-4 trtol=1
+VCLK clk_src 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
+VEN en_src 0 PWL(0 0 10u 0 10.1u {vdd})
+VRANGE range_src 0 0
+
+.control
+set num_threads=1
+save v(vout) v(ready) v(vin)
+tran 50n 360u 0 200n
+
+* final level over the last whole chopping periods
+meas tran vfinal avg v(vout) from=320u to=360u
+let band = abs(v(vout) - vfinal) - 0.01*vfinal
+meas tran tsettle when band=0 cross=last
+let rdy = v(ready)/v(vin)
+meas tran tready when rdy=0.5 rise=1
+meas tran vpeak max v(vout) from=10u to=360u
+
+let startup = (tsettle - 10.05u)*1e6
+let ready_after = (tready - 10.05u)*1e6
+let margin = ready_after - startup
+let overshoot = (vpeak - vfinal)*1e3
+echo "startup_us = $&startup"
+echo "ready_us = $&ready_after"
+echo "ready_margin_us = $&margin"
+echo "vout_final_v = $&vfinal"
+echo "overshoot_mv = $&overshoot"
+.endc
+.end

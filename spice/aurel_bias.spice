@@ -1,0 +1,152 @@
+* aurel_bias: PTAT beta-multiplier reference, start-up, bias lines, range switch
+
+.subckt aurel_bias VIN VSS EN RANGE boost vbp vcp vcn vbn normal bias_ok
+
+* enable buffer
+Xen1n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen1p en_b EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xen2n en_i en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen2p en_i en_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* core PMOS mirror
+Xm3 vn vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit PMOS, Iu at 1x
+Xm4 vp vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit PMOS, diode
+
+* core NMOS pair, K = 8
+Xm1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2 keeps 100 nA in weak inversion
+Xm2a vp vn nr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ eight copies of Xm1, n UT ln 8 across Rc
+Xm2b vp vn nr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xm2c vp vn nr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xm2d vp vn nr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xm2e vp vn nr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xm2f vp vn nr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xm2g vp vn nr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xm2h vp vn nr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrc1 nr nrc VSS sky130_fd_pr__res_high_po w=0.35 l=390  $ unit segment, about 380k
+Xrc2 nrc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=390  $ two units set Iu = 100 nA
+
+* core off while EN is low
+Xoffp vp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoffn vn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* run detector
+* det rests at VIN while EN is low, and Cdet drags it up with a slow supply ramp, so the
+* injector fires in both cases with no standing current. Xdet pulls det low once the core runs.
+Xdeton det en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcdet det VIN sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ about 130 fF, four times the rest of det
+Xlk det VIN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off-state leak, offsets Xdet leakage when hot
+Xdet det vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one core unit
+
+* start-up injector, on only while det is high
+Xms vp det ms VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, a few uA at most
+Xmse ms en_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bias_ok
+Xok1na ok1 det VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xok1nb ok1 en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xok1pa ok1p det VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xok1pb ok1 en_b ok1p VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xok2n ok2 ok1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xok2p ok2 ok1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xok3n bias_ok ok2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xok3p bias_ok ok2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* range select, gated by bias_ok
+Xrb1na rbn RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrb1nb rbn boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrb1pa rbp RANGE VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrb1pb rbn boost rbp VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnr1na nrm rbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnr1nb nrm ok2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnr1pa nrp rbn VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnr1pb nrm ok2 nrp VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnr2n nrm_b nrm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnr2p nrm_b nrm VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* normal output, RANGE alone
+* boost scales the currents but leaves the bleeder, Rx and the clamp in eco: switching the
+* 10 uA bleeder off at the end of boost is a load release that the eco loop cannot follow.
+Xri1n range_b RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xri1p range_b RANGE VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xno1na nro range_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xno1nb nro ok2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xno1pa nrop range_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xno1pb nro ok2 nrop VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xno2n nro_b nro VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xno2p nro_b nro VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xno3n normal nro_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xno3p normal nro_b VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* 4x gate lines, tied to the core only in normal
+Xtgpn vp nrm vp4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtgpp vp nrm_b vp4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xvp4off vp4 nrm VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtgnn vn nrm vn4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtgnp vn nrm_b vn4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xvn4off vn4 nrm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vbn branch
+Xbn1 vbn vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
+Xbn4a vbn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xbn1, normal only
+Xbn4b vbn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn4c vbn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn4d vbn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbnd vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit sink
+Xbnoff vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vcn branch
+* The replica cascode sits on Rcn, three times the core resistor, so its source rests at three times the
+* core PTAT drop (0.21 V, 0.15 V at ss_cold). In normal the lower four fifths are shorted to keep it at 5 Iu.
+Xcn1 vcn vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
+Xcn4a vcn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xcn1, normal only
+Xcn4b vcn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn4c vcn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn4d vcn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcnd vcn vcn scn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit cascode
+Xrcn1 scn scn1 VSS sky130_fd_pr__res_high_po w=0.35 l=468
+Xrcn2 scn1 scn2 VSS sky130_fd_pr__res_high_po w=0.35 l=468
+Xrcn3 scn2 scn3 VSS sky130_fd_pr__res_high_po w=0.35 l=468
+Xrcn4 scn3 scn4 VSS sky130_fd_pr__res_high_po w=0.35 l=468
+Xrcn5 scn4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=468
+Xcnsw scn1 nrm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few kOhm against 470k
+Xcnoff vcn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vbp branch
+Xbp1 vbp vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1x of Xm1
+Xbp4a vbp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four copies of Xbp1, normal only
+Xbp4b vbp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp4c vbp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp4d vbp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbpd vbp vbp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of the unit source
+Xbpoff vbp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vcp branch
+* Same scheme from VIN. Rcp is 3.2 times the core resistor because the PMOS replica source
+* otherwise sat 0.14 V below VIN at ss_cold.
+Xcp1 vcp vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1x of Xm1
+Xcp4a vcp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four copies of Xcp1, normal only
+Xcp4b vcp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcp4c vcp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcp4d vcp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcpd vcp vcp scp VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of the unit cascode
+Xrcp1 scp scp1 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+Xrcp2 scp1 scp2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+Xrcp3 scp2 scp3 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+Xrcp4 scp3 scp4 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+Xrcp5 scp4 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=500
+Xcpsw scp1 nrm_b VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few kOhm against 500k
+Xcpoff vcp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimates
+Cw_vp vp VSS 5f
+Cw_vn vn VSS 5f
+Cw_vp4 vp4 VSS 3f
+Cw_vn4 vn4 VSS 3f
+Cw_det det VSS 2f
+Cw_range_b range_b VSS 2f
+Cw_nro nro VSS 2f
+Cw_nr nr VSS 3f
+Cw_scn scn VSS 3f
+Cw_scp scp VSS 3f
+
+.ends aurel_bias

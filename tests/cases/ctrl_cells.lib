@@ -1,0 +1,32 @@
+library ("ctrl_cells") {
+    cell ("sky130_fd_sc_hd__inv_1") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+        }
+    }
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        pin ("CLK") {
+            direction : "input";
+        }
+        pin ("D") {
+            direction : "input";
+        }
+        pin ("RESET_B") {
+            direction : "input";
+        }
+        pin ("Q") {
+            direction : "output";
+        }
+    }
+    cell ("sky130_fd_sc_hd__conb_1") {
+        pin ("HI") {
+            direction : "output";
+        }
+        pin ("LO") {
+            direction : "output";
+        }
+    }
+}

@@ -1,0 +1,11 @@
+# Benches: the logic's flops settle in their reset state at the operating point
+
+The settled benches (error, ripple, iq and the others) start from an operating point with EN
+high, so they do not spend the start-up time in every run. With `.nodeset` hints on the flops,
+the operating-point search still left the counter at zero and boost high, so the first iq run
+measured the eco range at boosted currents (6.8 uA).
+
+Fix: `make` writes build/ctrl/ready_state.inc from the gate netlist, with `.ic` on each flop's
+storage nodes for the state after READY (count 24, boost low, READY high). An `.ic` holds the
+nodes through the operating point and releases them at the start of the transient, so the
+logic starts still, with its clock gated. The error bench prints READY at its end to show it.
