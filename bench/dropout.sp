@@ -2,7 +2,7 @@
 .include spice/aurel_ldo.spice
 .include bench/sources.inc
 .include build/ctrl/ready_state.inc
-.include bench/divider_nodeset.inc
+.include bench/settled_op.inc
 VCLK clk_src 0 PULSE(0 {vdd} 10u 10n 10n 4.99u 10u)
 VEN en_src 0 {vdd}
 VRANGE range_src 0 {vdd}

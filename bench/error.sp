@@ -2,7 +2,7 @@
 .include spice/aurel_ldo.spice
 .include bench/sources.inc
 .include build/ctrl/ready_state.inc
-.include bench/divider_nodeset.inc
+.include bench/settled_op.inc
 * The operating point is taken with the chopper held in phase A, the load on and the
 * logic past READY, so the run starts settled and chopping begins at 10 us.
 VCLK clk_src 0 PULSE(0 {vdd} 10u 10n 10n 4.99u 10u)

@@ -4,7 +4,7 @@
 .include spice/aurel_ldo.spice
 .include bench/sources.inc
 .include build/ctrl/ready_state.inc
-.include bench/divider_nodeset.inc
+.include bench/settled_op.inc
 VCLK clk_src 0 PULSE(0 {vdd} 10u 10n 10n 4.99u 10u)
 VEN en_src 0 {vdd}
 VRANGE range_src 0 PWL(0 0 300u 0 300.1u {vdd})
@@ -18,15 +18,23 @@ set num_threads=1
 save v(vout)
 tran 50n 860u 0 200n
 
+* peak-to-peak in each read window shows any ringing that outlasts the settling window
 set worst = 0
+set swing_worst = 0
 foreach tend 60u 140u 220u 300u 380u 460u 540u 620u 700u 780u 860u
   let tstart = $tend - 20u
   meas tran level avg v(vout) from=$&tstart to=$tend
+  meas tran top max v(vout) from=$&tstart to=$tend
+  meas tran bottom min v(vout) from=$&tstart to=$tend
   let err = (level - 1.2)*1e3
   let size = abs(err)
-  echo "level ending $tend: $&err mV"
+  let swing = (top - bottom)*1e3
+  echo "level ending $tend: $&err mV, $&swing mV peak-to-peak"
   if size > $worst
     set worst = "$&size"
+  end
+  if swing > $swing_worst
+    set swing_worst = "$&swing"
   end
 end
 
@@ -45,6 +53,7 @@ let rise_worst = max(rise_eco, max(rise_normal, rise_normal_zero))
 
 echo "error_mv = $&error"
 echo "worst_mv = $worst"
+echo "settled_swing_mv = $swing_worst"
 echo "release_eco_mv = $&rise_eco"
 echo "release_normal_mv = $&rise_normal"
 echo "release_normal_zero_mv = $&rise_normal_zero"

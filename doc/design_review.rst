@@ -25,8 +25,8 @@ README's results table, with the run that made them.
      - A grounded Cx at X with a series damping resistor Rx turns the local loop back
        into one integrator. Rx is switched to a fifth in normal range, where G2 is
        largest.
-     - loop bench, CMP break (pm_eco_cmp_deg, pm_normal_cmp_deg, zeta_local_*);
-       ringing seen in loadstep and regulate
+     - loop bench, CMP break (pm_eco_cmp_deg, pm_normal_cmp_deg, zeta_local_eco,
+       zeta_local_normal)
    * - R2
      - A loop bench that breaks only FB leaves the local loop closed and reads a healthy
        margin while the closed-loop poles are unstable.
@@ -40,7 +40,7 @@ README's results table, with the run that made them.
      - blocks every row
      - CMP is the NMOS cascode source on the mirror-diode side, taken on the cascode
        side of CH2 so the sign holds in both chopper phases.
-     - loop bench in both held phases; regulate
+     - loop bench in both held phases, and the regulate bench
    * - R4
      - VOUT slews at I_tail/Cc, not at the folding current over Cc, so the eco ramp
        alone takes about 210 us at ss_cold, and charging Cx from ground adds more.
@@ -54,8 +54,8 @@ README's results table, with the run that made them.
        with EN tied high, and READY can rise while VOUT is near zero.
      - READY false
      - The logic is reset by bias_ok and releases through a two-flop synchroniser.
-     - startup bench (ready_us against startup_us); the logic's reset test is not
-       built yet and is listed as pending
+     - startup bench (ready_us against startup_us). The logic's reset test is not
+       built yet and is listed as pending.
    * - R6
      - After a 200 uA to zero release in eco the diode lifts G only by mirroring its
        charge into VOUT, and only the 1.2 uA divider discharges the excess.
@@ -71,8 +71,8 @@ README's results table, with the run that made them.
    * - R8
      - The CPU budget undercounted the chopped transients and the full-top supply ramp.
      - CI time
-     - biasstart simulates the bias alone; error runs start from a settled operating
-       point; the logic's clock is gated after READY.
+     - biasstart simulates the bias alone. The settled benches start from an operating
+       point with the logic past READY and its clock gated.
      - CI run time, recorded in the README
    * - R9
      - A release to zero lets X fall only at the folding current over Cx, so the pass
@@ -80,8 +80,10 @@ README's results table, with the run that made them.
        reads only settled levels never sees it, in eco (200 uA to 0) or in normal
        (3 mA to 0).
      - blocks function (VOUT overshoot)
-     - The G pull-up in the driver acts on the release itself. The regulate bench
-       reads the peak after each release.
+     - A clamp in the driver senses the VOUT slope through a small capacitor and, while
+       VOUT rises faster than about 8 mV/us, pulls G to VIN and X down into a driver
+       replica, which lets go near the no-load level. The regulate bench reads the peak
+       after each release.
      - regulate bench (release_peak_mv, a row of the project's own, 180 mV)
    * - R10
      - bias_ok only shows that the core runs. On a slow supply ramp with EN tied high
@@ -90,11 +92,11 @@ README's results table, with the run that made them.
      - READY false
      - Not built yet: bias_ok should also require VIN high enough to regulate, and a
        full-regulator ramp and brown-out bench should check VOUT and READY.
-     - pending
+     - pending (supply-ramp-bench)
    * - R11
      - EN released X and G before the bias ran, so the driver, parked near threshold,
        charged VOUT towards VIN with no loop in control.
      - VOUT overshoot at start-up
-     - The amplifier and the driver are enabled by bias_ok, not by EN, so X stays parked
-       and G at VIN until the bias runs.
-     - startup bench (overshoot_mv)
+     - The amplifier and the driver are enabled by bias_ok, not by EN. bias_ok waits for
+       the bias lines to settle, and X parks just below the driver's no-load level.
+     - startup bench (overshoot_mv, a row of the project's own, 60 mV)

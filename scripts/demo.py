@@ -43,10 +43,10 @@ meas tran tready when v(ready)=0.9 rise=1
 meas tran vbefore avg v(vout) from=370u to=400u
 meas tran vlow min v(vout) from=400u to=500u
 let startup = (tsettle - 10.05u)*1e6
-let ready = (tready - 10.05u)*1e6
+let ready_time = (tready - 10.05u)*1e6
 let undershoot = (vbefore - vlow)*1e3
 echo "startup_us = $&startup"
-echo "ready_us = $&ready"
+echo "ready_us = $&ready_time"
 echo "vout_eco_v = $&vfinal"
 echo "vout_normal_v = $&vbefore"
 echo "undershoot_mv = $&undershoot"

@@ -48,8 +48,19 @@ Xok1pa ok1p det VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.243
 Xok1pb ok1 en_b ok1p VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xok2n ok2 ok1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xok2p ok2 ok1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xok3n bias_ok ok2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xok3p bias_ok ok2 VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* bias_ok waits about 5 us for the bias lines: they overshoot as the core starts (vcn
+* briefly at the supply), and the amplifier and driver must not wake into that.
+* okr rises through one unit source into 0.5 pF and falls at once, so bias_ok still
+* drops with EN.
+Xokrn okr ok2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xokrp okr ok2 okrs VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xokrs okrs vbp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit source, Iu
+Xcok okr VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ about 0.5 pF
+Xokbn okr_b okr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xokbp okr_b okr VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xok3n bias_ok okr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xok3p bias_ok okr_b VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * range select, gated by bias_ok
 Xrb1na rbn RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -77,20 +88,17 @@ Xno2p nro_b nro VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.243
 Xno3n normal nro_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xno3p normal nro_b VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* 4x gate lines, tied to the core only in normal
-Xtgpn vp nrm vp4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtgpp vp nrm_b vp4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xvp4off vp4 nrm VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtgnn vn nrm vn4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtgnp vn nrm_b vn4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xvn4off vn4 nrm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
+* 4x legs switched at their drains
+* The legs' gates stay on the core. Switching the gate lines instead dumped their charge
+* into vp and vn at each range change, and at ss_cold that stopped the core.
 * vbn branch
 Xbn1 vbn vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
-Xbn4a vbn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xbn1, normal only
-Xbn4b vbn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbn4c vbn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbn4d vbn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn4a bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xbn1, normal only
+Xbn4b bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn4c bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn4d bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn4sw vbn nrm bn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, a gate
+Xbn4swp vbn nrm_b bn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the NMOS half is nearly off at ss_cold
 Xbnd vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit sink
 Xbnoff vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -98,10 +106,12 @@ Xbnoff vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.121
 * The replica cascode sits on Rcn, three times the core resistor, so its source rests at three times the
 * core PTAT drop (0.21 V, 0.15 V at ss_cold). In normal the lower four fifths are shorted to keep it at 5 Iu.
 Xcn1 vcn vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
-Xcn4a vcn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xcn1, normal only
-Xcn4b vcn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcn4c vcn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcn4d vcn vp4 VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn4a cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xcn1, normal only
+Xcn4b cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn4c cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn4d cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn4sw vcn nrm cn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, a gate
+Xcn4swp vcn nrm_b cn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the NMOS half is nearly off at ss_cold
 Xcnd vcn vcn scn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit cascode
 Xrcn1 scn scn1 VSS sky130_fd_pr__res_high_po w=0.35 l=468
 Xrcn2 scn1 scn2 VSS sky130_fd_pr__res_high_po w=0.35 l=468
@@ -113,10 +123,11 @@ Xcnoff vcn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.121
 
 * vbp branch
 Xbp1 vbp vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1x of Xm1
-Xbp4a vbp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four copies of Xbp1, normal only
-Xbp4b vbp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbp4c vbp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbp4d vbp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp4a bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four copies of Xbp1, normal only
+Xbp4b bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp4c bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp4d bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbp4sw vbp nrm bp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, on in normal
 Xbpd vbp vbp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of the unit source
 Xbpoff vbp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -124,10 +135,11 @@ Xbpoff vbp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.121
 * Same scheme from VIN. Rcp is 3.2 times the core resistor because the PMOS replica source
 * otherwise sat 0.14 V below VIN at ss_cold.
 Xcp1 vcp vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1x of Xm1
-Xcp4a vcp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four copies of Xcp1, normal only
-Xcp4b vcp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcp4c vcp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcp4d vcp vn4 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcp4a cp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four copies of Xcp1, normal only
+Xcp4b cp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcp4c cp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcp4d cp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcp4sw vcp nrm cp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, on in normal
 Xcpd vcp vcp scp VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of the unit cascode
 Xrcp1 scp scp1 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 Xrcp2 scp1 scp2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
@@ -140,9 +152,13 @@ Xcpoff vcp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.121
 * wire estimates
 Cw_vp vp VSS 5f
 Cw_vn vn VSS 5f
-Cw_vp4 vp4 VSS 3f
-Cw_vn4 vn4 VSS 3f
+Cw_bn4 bn4 VSS 2f
+Cw_cn4 cn4 VSS 2f
+Cw_bp4 bp4 VSS 2f
+Cw_cp4 cp4 VSS 2f
 Cw_det det VSS 2f
+Cw_okrs okrs VSS 1f
+Cw_okr_b okr_b VSS 1f
 Cw_range_b range_b VSS 2f
 Cw_nro nro VSS 2f
 Cw_nr nr VSS 3f

@@ -1,3 +1,11 @@
+* operating-point help for the benches that start settled
+
+* The beta multiplier also balances with no current at all, and the operating-point
+* search can land there (VOUT at -0.4 V under a 100 uA sink in one mismatch sample at tt).
+* Hints on its core steer the search to the running state. An .ic holding the core's gate
+* instead shifts the whole operating point at the hot and cold corners.
+.nodeset v(xldo.xbias.vn)=0.5 v(xldo.xbias.nr)=0.069 v(xldo.xbias.vp)={vdd-1.0}
+
 * divider taps near their regulated levels, so the operating-point search keeps the
 * res_xhigh_po body expressions in range
 .nodeset v(xldo.xfb.r1_1)=1.14 v(xldo.xfb.r1_2)=1.08 v(xldo.xfb.r1_3)=1.02 v(xldo.xfb.r1_4)=0.96 v(xldo.xfb.r1_5)=0.90

@@ -42,10 +42,10 @@ RESULTS_TABLE
 | VSS | ground | substrate and return |
 | VOUT | output | 1.2 V, up to 200 uA (eco) or 3 mA (normal) |
 | VREF | input | 0.6 V reference |
-| CLK | input | 100 kHz chopping clock, 0 to VIN; held low or high it holds the chopper in phase A or B |
+| CLK | input | 100 kHz chopping clock, 0 to VIN, which held low or high holds the chopper in phase A or B |
 | EN | input | high enables, 0 to VIN |
 | RANGE | input | low selects eco, high selects normal |
-| READY | output | high 24 clock periods after the bias runs; low with EN low |
+| READY | output | high 24 clock periods after the bias runs, low with EN low |
 
 The top level is `.subckt aurel_ldo VIN VSS VOUT VREF CLK EN RANGE READY` in
 spice/aurel_ldo.spice.
@@ -55,7 +55,7 @@ spice/aurel_ldo.spice.
 The project needs ngspice, Yosys, GNU make, Python 3 and the `signoff` command on the PATH,
 and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the
 benches at every corner and mismatch sample and judges each figure against the
-specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
+specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine:

@@ -9,3 +9,10 @@ Fix: `make` writes build/ctrl/ready_state.inc from the gate netlist, with `.ic` 
 storage nodes for the state after READY (count 24, boost low, READY high). An `.ic` holds the
 nodes through the operating point and releases them at the start of the transient, so the
 logic starts still, with its clock gated. The error bench prints READY at its end to show it.
+
+The same benches met a second trap in the bias core. A beta multiplier also balances with no
+current, and in one mismatch sample at tt and 1.45 V the operating point put the core there,
+with VOUT at -0.4 V under the 100 uA sink. bench/settled_op.inc gives the core's nodes
+running values as `.nodeset` hints. An `.ic` on the core's gate fixed that sample but moved
+the whole operating point at ss_cold and ff_hot, where that gate sits 70 mV higher or
+60 mV lower.
