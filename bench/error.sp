@@ -3,12 +3,12 @@
 .include bench/sources.inc
 .include build/ctrl/ready_state.inc
 .include bench/settled_op.inc
-* The operating point is taken with the chopper held in phase A, the load on and the
-* logic past READY, so the run starts settled and chopping begins at 10 us.
+* The operating point is taken with the chopper held in phase A and the logic past READY.
+* The load ramps in over 5 us and chopping begins at 10 us.
 VCLK clk_src 0 PULSE(0 {vdd} 10u 10n 10n 4.99u 10u)
 VEN en_src 0 {vdd}
 VRANGE range_src 0 {vdd}
-ILOAD vout 0 100u
+ILOAD vout 0 PWL(0 0 5u 100u)
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 VCLK clk_src 0 0
 VEN en_src 0 {vdd}
 VRANGE range_src 0 {vdd}
-ILOAD vout 0 100u
+ILOAD vout 0 PWL(0 0 5u 100u)
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 VCLK clk_src 0 PULSE(0 {vdd} 10u 10n 10n 4.99u 10u)
 VEN en_src 0 {vdd}
 VRANGE range_src 0 0
-ILOAD vout 0 50u
+ILOAD vout 0 PWL(0 0 5u 50u)
 
 .control
 set num_threads=1

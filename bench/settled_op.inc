@@ -2,7 +2,8 @@
 
 * The beta multiplier also balances with no current at all, and the operating-point
 * search can land there (VOUT at -0.4 V under a 100 uA sink in one mismatch sample at tt).
-* Hints on its core steer the search to the running state. An .ic holding the core's gate
+* Hints on its core steer the search to the running state, and the benches ramp their
+* loads in over the first 5 us, so a sink cannot hold VOUT below ground at the operating point. An .ic holding the core's gate
 * instead shifts the whole operating point at the hot and cold corners.
 .nodeset v(xldo.xbias.vn)=0.5 v(xldo.xbias.nr)=0.069 v(xldo.xbias.vp)={vdd-1.0}
 
