@@ -23,8 +23,8 @@ Ren_b vin_b en_b 1k
 Rrange_b range_b 0 1k
 Rboost_b boost_b 0 1k
 
-Xa vin_a 0 en_a range_a boost_a vbp_a vcp_a vcn_a vbn_a normal_a ok_a aurel_bias
-Xb vin_bb 0 en_b range_b boost_b vbp_b vcp_b vcn_b vbn_b normal_b ok_b aurel_bias
+Xa vin_a 0 en_a range_a boost_a vbp_a vcp_a vcn_a vbn_a normal_a strong_a ok_a aurel_bias
+Xb vin_bb 0 en_b range_b boost_b vbp_b vcp_b vcn_b vbn_b normal_b strong_b ok_b aurel_bias
 
 * gate loads as in the regulator
 * Amplifier tail (2 units of vbp), two folding branches each with a 4-unit sink,

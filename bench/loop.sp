@@ -10,7 +10,7 @@
 VREFSRC vref_src 0 0.6
 RREF vref_src vref 10k
 CREF vref 0 2p
-Xbias vin 0 en range boost vbp vcp vcn vbn normal bias_ok aurel_bias
+Xbias vin 0 en range boost vbp vcp vcn vbn normal strong bias_ok aurel_bias
 Xclk vin 0 clk bias_ok p1 p1b p2 p2b aurel_clk
 Xea vin 0 bias_ok vref fb_ea x cmp_ea p1 p1b p2 p2b vbp vcp vcn vbn aurel_ea
 Xdrv vin 0 bias_ok normal x g vout vbn aurel_drv

@@ -1,6 +1,6 @@
 * aurel_bias: PTAT beta-multiplier reference, start-up, bias lines, range switch
 
-.subckt aurel_bias VIN VSS EN RANGE boost vbp vcp vcn vbn normal bias_ok
+.subckt aurel_bias VIN VSS EN RANGE boost vbp vcp vcn vbn normal strong bias_ok
 
 * enable buffer
 Xen1n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -63,16 +63,17 @@ Xok3n bias_ok okr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0
 Xok3p bias_ok okr_b VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * range select, gated by bias_ok
+* strong is high while the core runs at five units (RANGE or boost)
 Xrb1na rbn RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrb1nb rbn boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrb1pa rbp RANGE VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrb1pb rbn boost rbp VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnr1na nrm rbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnr1nb nrm ok2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnr1na strong rbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnr1nb strong ok2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnr1pa nrp rbn VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnr1pb nrm ok2 nrp VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnr2n nrm_b nrm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnr2p nrm_b nrm VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnr1pb strong ok2 nrp VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnr2n strong_b strong VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnr2p strong_b strong VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * normal output, RANGE alone
 * boost scales the currents but leaves the bleeder, Rx and the clamp in eco: switching the
@@ -97,8 +98,8 @@ Xbn4a bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 Xbn4b bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbn4c bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbn4d bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbn4sw vbn nrm bn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, a gate
-Xbn4swp vbn nrm_b bn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the NMOS half is nearly off at ss_cold
+Xbn4sw vbn strong bn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, a gate
+Xbn4swp vbn strong_b bn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the NMOS half is nearly off at ss_cold
 Xbnd vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit sink
 Xbnoff vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -110,15 +111,15 @@ Xcn4a cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 Xcn4b cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcn4c cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcn4d cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcn4sw vcn nrm cn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, a gate
-Xcn4swp vcn nrm_b cn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the NMOS half is nearly off at ss_cold
+Xcn4sw vcn strong cn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, a gate
+Xcn4swp vcn strong_b cn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the NMOS half is nearly off at ss_cold
 Xcnd vcn vcn scn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit cascode
 Xrcn1 scn scn1 VSS sky130_fd_pr__res_high_po w=0.35 l=468
 Xrcn2 scn1 scn2 VSS sky130_fd_pr__res_high_po w=0.35 l=468
 Xrcn3 scn2 scn3 VSS sky130_fd_pr__res_high_po w=0.35 l=468
 Xrcn4 scn3 scn4 VSS sky130_fd_pr__res_high_po w=0.35 l=468
 Xrcn5 scn4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=468
-Xcnsw scn1 nrm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few kOhm against 470k
+Xcnsw scn1 strong VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few kOhm against 470k
 Xcnoff vcn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vbp branch
@@ -127,7 +128,7 @@ Xbp4a bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 Xbp4b bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbp4c bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbp4d bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbp4sw vbp nrm bp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, on in normal
+Xbp4sw vbp strong bp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, on in normal
 Xbpd vbp vbp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of the unit source
 Xbpoff vbp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -139,14 +140,14 @@ Xcp4a cp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 Xcp4b cp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcp4c cp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcp4d cp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcp4sw vcp nrm cp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, on in normal
+Xcp4sw vcp strong cp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, on in normal
 Xcpd vcp vcp scp VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of the unit cascode
 Xrcp1 scp scp1 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 Xrcp2 scp1 scp2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 Xrcp3 scp2 scp3 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 Xrcp4 scp3 scp4 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 Xrcp5 scp4 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=500
-Xcpsw scp1 nrm_b VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few kOhm against 500k
+Xcpsw scp1 strong_b VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few kOhm against 500k
 Xcpoff vcp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire estimates
