@@ -1,6 +1,8 @@
 * AUREL output error, normal range, 100 uA, chopper held in phase A
 .include spice/aurel_ldo.spice
 .include bench/sources.inc
+VIN vin 0 {vdd}
+VREFSRC vref_src 0 0.6
 .include build/ctrl/ready_state.inc
 .include bench/settled_op.inc
 VCLK clk_src 0 0

@@ -1,6 +1,8 @@
 * AUREL undershoot for a 0.1 to 3 mA load step with 10 us edges, normal range
 .include spice/aurel_ldo.spice
 .include bench/sources.inc
+VIN vin 0 {vdd}
+VREFSRC vref_src 0 0.6
 .include build/ctrl/ready_state.inc
 .include bench/settled_op.inc
 VCLK clk_src 0 PULSE(0 {vdd} 10u 10n 10n 4.99u 10u)

@@ -1,6 +1,5 @@
-* bench sources: supply, reference, pin drivers
-VIN vin 0 {vdd}
-VREFSRC vref_src 0 0.6
+* regulator with the pin impedances of its sources
+* Each bench gives VIN (vin), VREFSRC (vref_src), VCLK (clk_src), VEN (en_src) and VRANGE (range_src).
 RREF vref_src vref 10k
 CREF vref 0 2p
 RCLK clk_src clk 1k

@@ -1,6 +1,8 @@
 * AUREL start-up from enable, eco range
 .include spice/aurel_ldo.spice
 .include bench/sources.inc
+VIN vin 0 {vdd}
+VREFSRC vref_src 0 0.6
 * The logic counts through this run. At ngspice's default tolerances its flops can
 * miss clock edges, so this deck tightens them.
 .option reltol=1e-4 trtol=1
