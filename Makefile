@@ -1,12 +1,15 @@
 # AUREL build, tests and sign-off
 
 PYTHON ?= python3
+# KLayout's Python module for the layout scripts
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/aurel.toml
+LAYOUTS := build/layout/aurel_fb.gds
 
 # abc hangs when TERM is unset and TMPDIR is long
 export TMPDIR := /tmp
 
-all: build/spice/aurel_ctrl.spice build/ctrl/ready_state.inc
+all: build/spice/aurel_ctrl.spice build/ctrl/ready_state.inc $(LAYOUTS)
 
 build/ctrl/aurel_ctrl.v: rtl/aurel_ctrl.sv scripts/synth_ctrl.tcl
 	mkdir -p build/ctrl
@@ -17,6 +20,17 @@ build/spice/aurel_ctrl.spice: build/ctrl/aurel_ctrl.v scripts/ctrl_to_spice.py
 
 build/ctrl/ready_state.inc: build/spice/aurel_ctrl.spice scripts/ctrl_state.py
 	$(PYTHON) scripts/ctrl_state.py $< $@
+
+build/layout/%.gds: layout/%.py layout/sky130_draw.py
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) $< $@
+
+layout: $(LAYOUTS)
+
+doc/layout_%.png: build/layout/%.gds layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py $< $@
+
+plots: $(LAYOUTS:build/layout/%.gds=doc/layout_%.png)
 
 build/.deps: requirements.txt
 	mkdir -p build
@@ -35,12 +49,12 @@ demo: all deps
 
 # the whole sign-off; the pending list is printed whatever the verdict
 signoff: all
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; for config in signoff/aurel_fb.toml $(CONFIG); do signoff run $$config || status=$$?; done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
 
 clean:
-	rm -rf build/ctrl build/spice build/demo build/.deps
+	rm -rf build/ctrl build/spice build/demo build/layout build/.deps
 
-.PHONY: all deps test demo signoff check clean
+.PHONY: all deps layout plots test demo signoff check clean

@@ -51,12 +51,12 @@ XCX10 X m sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX11 X m sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Rx, 46 kOhm
-XRX1 m rx1 VSS sky130_fd_pr__res_high_po w=1 l=34
-XRX2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=1 l=34
-XRX3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=1 l=34
-XRX4 rx3 VSS VSS sky130_fd_pr__res_high_po w=1 l=34
+XRX1 m rx1 VSS sky130_fd_pr__res_high_po w=1.41 l=47.94
+XRX2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=1.41 l=47.94
+XRX3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=1.41 l=47.94
+XRX4 rx3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=47.94
 * normal leg, 11 kOhm plus the switch, brings Rx to 9 kOhm
-XRXN1 m rxn VSS sky130_fd_pr__res_high_po w=1 l=33
+XRXN1 m rxn VSS sky130_fd_pr__res_high_po w=1.41 l=46.53
 XMRX rxn normal VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cout, 55 units (100 pF)
@@ -116,6 +116,4 @@ XCO53 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCO54 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCO55 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* wire estimate
-Cw_m m VSS 10f
 .ends aurel_fb
