@@ -118,7 +118,7 @@ def res_poly(cell, kind, cx, cy, width, length):
     cell.box("poly", cx - half_w, cy - half_l - 2.08, cx + half_w, cy + half_l + 2.08)
     cell.box("polyres", cx - half_w, cy - half_l, cx + half_w, cy + half_l)
     heads = {}
-    slots = int(math.floor((width - 0.69) / 0.71)) + 1
+    slots = max(1, int(math.floor((width - 0.69) / 0.71)) + 1)
     slot_x0 = cx - (slots * 0.71 - 0.52) / 2
     for end, sign in (("top", 1), ("bottom", -1)):
         inner, outer = cy + sign * half_l, cy + sign * (half_l + 2.0)
