@@ -54,7 +54,11 @@ signoff: all
 
 check: test signoff
 
+# corner crossings outside CI, written to doc/crossings.md
+crossings: all
+	$(PYTHON) scripts/crossings.py -j 4
+
 clean:
 	rm -rf build/ctrl build/spice build/demo build/layout build/.deps
 
-.PHONY: all deps layout plots test demo signoff check clean
+.PHONY: all deps layout plots test demo signoff check crossings clean
