@@ -46,7 +46,9 @@ ROWS = [
      + interleave([f"XMMA{i}" for i in range(1, 6)], [f"XMMB{i}" for i in range(1, 6)])
      + [dummy(PLVT, 6, 4, "VIN")]),
     ("p", "VIN", interleave([f"XWMA{i}" for i in range(2, 6)], [f"XWMB{i}" for i in range(2, 6)])),
-    ("p", "VIN", [tuple(f"XML{i}" for i in range(1, 7)), tuple(f"XML{i}" for i in range(7, 13))]),
+    # the park limiter, twelve long devices in series on two diffusions
+    ("p", "VIN", [tuple(f"XML{i}" for i in range(1, 7))]),
+    ("p", "VIN", [tuple(f"XML{i}" for i in range(7, 13))]),
 ]
 
 
