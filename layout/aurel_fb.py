@@ -15,8 +15,8 @@ SEG_PITCH = SEG_W + 1.5
 
 # damping resistor Rx in res_high_po, four in series plus the switched normal leg
 RX_W = 1.41
-RX_L = 47.94
-RXN_L = 46.53
+RX_L = 48.39
+RXN_L = 46.99
 RX_PITCH = RX_W + 2.0
 
 # MIM unit, 30 um square, 2 um between plates
@@ -72,13 +72,14 @@ def draw():
         for x in (xa, xb):
             via_stack(top, x, y, "met1", "met2", TRACK)
 
+    # Taps keep their schematic names, so benches can start them near their levels.
     for leg, y_t, y_b in (("a", top_a, bottom_a), ("b", top_b, bottom_b)):
         for i in range(1, 10):
             k1, k2 = position[f"{leg}{i}"], position[f"{leg}{i + 1}"]
-            if i % 2:
-                track(k1, "bottom", k2, "bottom", y_b)
-            else:
-                track(k1, "top", k2, "top", y_t)
+            y = y_b if i % 2 else y_t
+            track(k1, "bottom" if i % 2 else "top", k2, "bottom" if i % 2 else "top", y)
+            name = f"r{1 if leg == 'a' else 2}_{i}"
+            top.label("met2", name, x0 + (k1 + k2) / 2 * SEG_PITCH, y)
     track(position["a10"], "top", position["b1"], "top", top_fb)
     fb_right = x0 + (len(order) + 1) * SEG_PITCH
     top.box("met2", x0 + position["a10"] * SEG_PITCH, top_fb - TRACK / 2, fb_right, top_fb + TRACK / 2)
