@@ -6,7 +6,7 @@ import sys
 
 from sky130_draw import Cell, via_stack
 from rows import (GAP, SPINE_PITCH, STUB, TRACK_PITCH, Device, assign_tracks, draw_chain,
-                  draw_mos, draw_resistor, read_subckt, tap_strip)
+                  draw_mim, draw_mos, draw_resistor, read_subckt, tap_strip)
 
 RES_PIECE = 120.0
 
@@ -35,12 +35,14 @@ ROWS = [
     ("n", "VSS", ["XS1A", "XS1D", "XS1C", "XS1B", "XS2A", "XS2C", "XS2D", "XS2B"]
      + interleave([f"XWSA{i}" for i in range(2, 6)], [f"XWSB{i}" for i in range(2, 6)])
      + [f"XDW{i}" for i in range(2, 6)] + ["XDOFF", "XSBN", "XIN", "XMRS"]),
-    ("n", "VSS", ["XMCX", "XMCD", "XMR1", "XMR2", "XMR3"]),
+    ("n", "VSS", ["XMCX", "XMCD", "XMR1", "XMR2", "XMR3", "XOB1"]),
+    # line and mirror-leg capacitors
+    ("cap", "VSS", ["XCBN", "XCCP"] + interleave([f"XCMA{i}" for i in range(1, 6)], [f"XCMB{i}" for i in range(1, 6)])),
     # input pair, ABBA over BAAB in its own well on the common source
     ("p", "tail", [dummy(PLVT, 2, 1, "tail"), "XMA1", "XMB1", "XMB2", "XMA2", dummy(PLVT, 2, 1, "tail")]),
     ("p", "tail", [dummy(PLVT, 2, 1, "tail"), "XMB3", "XMA3", "XMA4", "XMB4", dummy(PLVT, 2, 1, "tail")]),
     ("p", "VIN", ["XMT1", "XMT2", "XFEED", "XRPD", "XMPX", "XMPD", "XMGOFF", "XIP", "XRPSW", "XRPOFF", "XSBP",
-                  "XS3A", "XS3C", "XS3D", "XS3B"]),
+                  "XS3A", "XS3C", "XS3D", "XS3B", "XOB2", "XOB3"]),
     # mirror legs interdigitated, with dummies
     ("p", "VIN", [dummy(PLVT, 6, 4, "VIN")]
      + interleave([f"XMMA{i}" for i in range(1, 6)], [f"XMMB{i}" for i in range(1, 6)])
@@ -73,6 +75,9 @@ def place_row(cell, kind, items, y, x=0.0):
     for item in items:
         if isinstance(item, list):
             found, right, height = draw_chain(cell, item, x + 0.9, y)
+        elif item.kind == "mim":
+            found, right, height = draw_mim(cell, item, x + 0.6, y)
+            right += 0.6
         elif item.kind == "res":
             found, span, height = draw_resistor(cell, item, x + 0.6, y, RES_PIECE)
             spans.append(span)
@@ -94,6 +99,8 @@ def check_bulk(kind, tap, items):
         for device in (item if isinstance(item, list) else [item]):
             if device.kind == "res":
                 assert device.nets[2] == "VSS", device.name
+            elif device.kind == "mim":
+                continue
             elif device.kind != kind or device.nets[3] != tap:
                 raise ValueError(f"{device.name}: body {device.nets[3]} in a {kind} row tied to {tap}")
 
@@ -106,7 +113,7 @@ def draw(schematic):
     if missing:
         raise ValueError(f"devices with no place in a row: {sorted(missing)}")
     for kind, tap, items in rows:
-        check_bulk("n" if kind == "res" else kind, tap, items)
+        check_bulk("p" if kind == "p" else "n", tap, items)
 
     # first pass: sizes and nets of each row
     scratch = Cell("scratch")

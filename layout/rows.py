@@ -28,6 +28,8 @@ class Device:
     def kind(self):
         if "res_" in self.model:
             return "res"
+        if "cap_mim" in self.model:
+            return "mim"
         return "p" if "pfet" in self.model else "n"
 
     @property
@@ -180,6 +182,33 @@ def draw_resistor(cell, device, x, y, piece):
     pins = [Pin(device.nets[0], heads[0]["top"].center_x, heads[0]["top"].bottom),
             Pin(device.nets[1], heads[-1]["top"].center_x, heads[-1]["top"].bottom)]
     return pins, span, y + length + 2.1
+
+
+def draw_mim(cell, device, x, y):
+    """cap_mim_m3_1 with both plates brought up to metal 1 on its top edge.
+
+    The top plate (first terminal) leaves through a metal 4 tab onto a metal 3 island.
+    """
+    w, l = device.w, device.l
+    capm = cell.box("capm", x + 0.5, y + 0.5, x + 0.5 + w, y + 0.5 + l)
+    cell.box("met3", x, y, capm.right + 0.5, capm.top + 0.5)
+    top = cell.box("met4", capm.left + 0.2, capm.bottom + 0.2, capm.right - 0.2, capm.top - 0.2)
+    cut_array(cell, "via3", Rect(top.left + 0.3, top.bottom + 0.3, top.right - 0.3, top.top - 0.3), 0.2, 1.8)
+
+    # bottom plate on the left
+    cell.box("met3", x, capm.top, x + 1.4, capm.top + 2.5)
+    via_stack(cell, x + 0.7, capm.top + 1.8, "met1", "met3", 1.0)
+
+    # top plate on the right, through an island clear of the bottom plate
+    island_x = capm.right - 0.6
+    # unrelated metal 3 keeps 1.34 um from the MIM and 1.2 um from its bottom plate
+    cell.box("met4", island_x - 0.6, capm.top - 0.5, island_x + 0.6, capm.top + 3.4)
+    cell.box("met3", island_x - 0.6, capm.top + 2.2, island_x + 0.6, capm.top + 3.4)
+    via_stack(cell, island_x, capm.top + 2.8, "met3", "met4", 1.0)
+    via_stack(cell, island_x, capm.top + 2.8, "met1", "met3", 1.0)
+
+    pins = [Pin(device.nets[0], island_x, capm.top + 2.3), Pin(device.nets[1], x + 0.7, capm.top + 1.3)]
+    return pins, capm.right + 0.5, capm.top + 3.4
 
 
 def tap_strip(cell, kind, x1, x2, y, metal_right):
