@@ -6,7 +6,8 @@ CONFIG := signoff/aurel.toml
 # abc hangs when TERM is unset and TMPDIR is long
 export TMPDIR := /tmp
 
-all: build/spice/aurel_ctrl.spice build/ctrl/ready_state.inc
+all: build/spice/aurel_ctrl.spice build/ctrl/ready_state.inc build/spice/aurel_ctrl_xspice.spice \
+	build/spice/aurel_ldo_xspice.spice
 
 build/ctrl/aurel_ctrl.v: rtl/aurel_ctrl.sv scripts/synth_ctrl.tcl
 	mkdir -p build/ctrl
@@ -17,6 +18,13 @@ build/spice/aurel_ctrl.spice: build/ctrl/aurel_ctrl.v scripts/ctrl_to_spice.py
 
 build/ctrl/ready_state.inc: build/spice/aurel_ctrl.spice scripts/ctrl_state.py
 	$(PYTHON) scripts/ctrl_state.py $< $@
+
+build/spice/aurel_ctrl_xspice.spice: build/ctrl/aurel_ctrl.v scripts/ctrl_to_xspice.py scripts/ctrl_to_spice.py scripts/ctrl_state.py
+	$(PYTHON) scripts/ctrl_to_xspice.py $< $@
+
+build/spice/aurel_ldo_xspice.spice: spice/aurel_ldo.spice scripts/xspice_top.py
+	mkdir -p build/spice
+	$(PYTHON) scripts/xspice_top.py $< $@
 
 build/.deps: requirements.txt
 	mkdir -p build

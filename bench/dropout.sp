@@ -1,24 +1,31 @@
 * AUREL output at the lowest supply with 3 mA, normal range
-.include spice/aurel_ldo.spice
-.include bench/sources.inc
+.include bench/regulator.inc
+.include bench/started.inc
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
-.include build/ctrl/ready_state.inc
-.include bench/settled_op.inc
-VCLK clk_src 0 PULSE(0 {vdd} 10u 10n 10n 4.99u 10u)
-VEN en_src 0 {vdd}
+VCLK clk_src 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
 VRANGE range_src 0 {vdd}
-ILOAD vout 0 PWL(0 0 5u 3m)
+ILOAD vout 0 PWL(0 0 80u 0 85u 3m)
 
 .control
 set num_threads=1
+set xtrtol=7
+set tmax = 200n
+if $?halfstep
+  set tmax = 100n
+end
 save v(vout) v(xldo.g) v(xldo.x)
-tran 50n 80u 0 200n
-meas tran vout_v avg v(vout) from=40u to=80u
-meas tran g_v avg v(xldo.g) from=40u to=80u
-meas tran x_v avg v(xldo.x) from=40u to=80u
+tran 50n 170u 0 $tmax
+
+* The recovery from the 3 mA step lasts about 11 us at ss_cold, so the window starts 45 us after it.
+meas tran vout_v avg v(vout) from=130u to=170u
+meas tran first_half avg v(vout) from=130u to=150u
+meas tran g_v avg v(xldo.g) from=130u to=170u
+meas tran x_v avg v(xldo.x) from=130u to=170u
+let drift = (vout_v - first_half)*2e3
 echo "vout_v = $&vout_v"
 echo "pass_gate_v = $&g_v"
 echo "amp_out_v = $&x_v"
+echo "settle_drift_mv = $&drift"
 .endc
 .end

@@ -1,21 +1,28 @@
 * AUREL output error, normal range, 100 uA, chopper held in phase A
-.include spice/aurel_ldo.spice
-.include bench/sources.inc
+.include bench/regulator.inc
+.include bench/started.inc
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
-.include build/ctrl/ready_state.inc
-.include bench/settled_op.inc
 VCLK clk_src 0 0
-VEN en_src 0 {vdd}
 VRANGE range_src 0 {vdd}
-ILOAD vout 0 PWL(0 0 5u 100u)
+ILOAD vout 0 PWL(0 0 80u 0 85u 100u)
 
 .control
 set num_threads=1
+set xtrtol=7
+set tmax = 200n
+if $?halfstep
+  set tmax = 100n
+end
 save v(vout)
-tran 50n 40u 0 200n
-meas tran vout_avg avg v(vout) from=20u to=40u
+tran 50n 170u 0 $tmax
+
+* the same window as the chopped bench, over five time constants at ss_cold
+meas tran vout_avg avg v(vout) from=130u to=170u
+meas tran first_half avg v(vout) from=130u to=150u
 let error = (vout_avg - 1.2)*1e3
+let drift = (vout_avg - first_half)*2e3
 echo "error_mv = $&error"
+echo "settle_drift_mv = $&drift"
 .endc
 .end

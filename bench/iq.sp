@@ -1,6 +1,8 @@
 * AUREL quiescent current at no load, eco then normal, chopper running
+* The logic stays transistors here and starts in its state after READY.
 .include spice/aurel_ldo.spice
 .include bench/sources.inc
+XLDO vin 0 vout vref clk en range ready aurel_ldo
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
 .include build/ctrl/ready_state.inc
@@ -9,21 +11,44 @@ VCLK clk_src 0 PULSE(0 {vdd} 10u 10n 10n 4.99u 10u)
 VEN en_src 0 {vdd}
 VRANGE range_src 0 PWL(0 0 90u 0 90.1u {vdd})
 
+* transistor flops count only at tight tolerances
+.option reltol=1e-4 trtol=1
+
 .control
 set num_threads=1
-save v(vout) i(VIN)
-tran 50n 190u 0 200n
+set tmax = 200n
+if $?halfstep
+  set tmax = 100n
+end
+save v(vout) i(VIN) v(xldo.boost) v(vin)
+tran 50n 190u 0 $tmax
 
-* whole chopping periods, eco first, normal once the switch has settled
+* A miscounting logic leaves boost high and the eco figure at boosted currents, so the
+* figures are printed only with boost low at the start of each window.
+meas tran boost_eco find v(xldo.boost) at=50u
+meas tran boost_normal find v(xldo.boost) at=150u
 meas tran ivin_eco avg i(VIN) from=50u to=90u
 meas tran ivin_normal avg i(VIN) from=150u to=190u
 meas tran vout_eco avg v(vout) from=50u to=90u
 meas tran vout_normal avg v(vout) from=150u to=190u
 let iq_eco = -ivin_eco*1e6
 let iq_normal = -ivin_normal*1e6
-echo "iq_eco_ua = $&iq_eco"
-echo "iq_normal_ua = $&iq_normal"
+let boost_limit = 0.2*v(vin)[0]
+let eco_ok = boost_eco < boost_limit & abs(vout_eco - 1.2) < 0.05
+let normal_ok = boost_normal < boost_limit & abs(vout_normal - 1.2) < 0.05
+echo "boost_eco_v = $&boost_eco"
+echo "boost_normal_v = $&boost_normal"
 echo "vout_eco_v = $&vout_eco"
 echo "vout_normal_v = $&vout_normal"
+if eco_ok
+  echo "iq_eco_ua = $&iq_eco"
+else
+  echo "boost high or VOUT off its level in eco, no iq_eco figure"
+end
+if normal_ok
+  echo "iq_normal_ua = $&iq_normal"
+else
+  echo "boost high or VOUT off its level in normal, no iq_normal figure"
+end
 .endc
 .end

@@ -1,29 +1,32 @@
 * AUREL regulation from no load to each range's maximum and back, chopper running
-* Each level holds for 80 us and is read over its last two chopping periods, so
-* every level gets a 50 us settling window after its 10 us edge.
-.include spice/aurel_ldo.spice
-.include bench/sources.inc
+* Each level is read over its last two chopping periods. Eco levels get 150 us after their
+* 10 us edge and normal levels 50 us, about five loop time constants at ss_cold.
+.include bench/regulator.inc
+.include bench/started.inc
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
-.include build/ctrl/ready_state.inc
-.include bench/settled_op.inc
-VCLK clk_src 0 PULSE(0 {vdd} 10u 10n 10n 4.99u 10u)
-VEN en_src 0 {vdd}
-VRANGE range_src 0 PWL(0 0 300u 0 300.1u {vdd})
+VCLK clk_src 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
+VRANGE range_src 0 PWL(0 0 840u 0 840.1u {vdd})
 * eco: none, 10 uA, 200 uA, none; normal: none, 0.1, 1, 3, 0.1, 3 mA, none
-ILOAD vout 0 PWL(0 0 60u 0 70u 10u 140u 10u 150u 200u 220u 200u 230u 0
-+ 380u 0 390u 100u 460u 100u 470u 1m 540u 1m 550u 3m 620u 3m 630u 100u
-+ 700u 100u 710u 3m 780u 3m 790u 0)
+ILOAD vout 0 PWL(0 0 300u 0 310u 10u 480u 10u 490u 200u 660u 200u 670u 0
++ 920u 0 930u 100u 1000u 100u 1010u 1m 1080u 1m 1090u 3m 1160u 3m 1170u 100u
++ 1240u 100u 1250u 3m 1320u 3m 1330u 0)
 
 .control
 set num_threads=1
+set xtrtol=7
+set tmax = 200n
+if $?halfstep
+  set tmax = 100n
+end
 save v(vout)
-tran 50n 860u 0 200n
+tran 50n 1400u 0 $tmax
 
-* peak-to-peak in each read window shows any ringing that outlasts the settling window
+* Eco's first level starts 155 us after boost ends. Peak-to-peak in each window shows
+* any ringing that outlasts the settling time.
 set worst = 0
 set swing_worst = 0
-foreach tend 60u 140u 220u 300u 380u 460u 540u 620u 700u 780u 860u
+foreach tend 300u 480u 660u 840u 920u 1000u 1080u 1160u 1240u 1320u 1400u
   let tstart = $tend - 20u
   meas tran level avg v(vout) from=$&tstart to=$tend
   meas tran top max v(vout) from=$&tstart to=$tend
@@ -41,13 +44,13 @@ foreach tend 60u 140u 220u 300u 380u 460u 540u 620u 700u 780u 860u
 end
 
 * 1 mA, normal
-meas tran at1ma avg v(vout) from=520u to=540u
+meas tran at1ma avg v(vout) from=1060u to=1080u
 let error = (at1ma - 1.2)*1e3
 
 * peaks after the releases
-meas tran peak_eco max v(vout) from=220u to=300u
-meas tran peak_normal max v(vout) from=620u to=700u
-meas tran peak_normal_zero max v(vout) from=780u to=860u
+meas tran peak_eco max v(vout) from=660u to=840u
+meas tran peak_normal max v(vout) from=1160u to=1240u
+meas tran peak_normal_zero max v(vout) from=1320u to=1400u
 let rise_eco = (peak_eco - 1.2)*1e3
 let rise_normal = (peak_normal - 1.2)*1e3
 let rise_normal_zero = (peak_normal_zero - 1.2)*1e3

@@ -1,25 +1,35 @@
 * AUREL ripple at the chopping frequency, eco range, 50 uA
-.include spice/aurel_ldo.spice
-.include bench/sources.inc
+.include bench/regulator.inc
+.include bench/started.inc
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
-.include build/ctrl/ready_state.inc
-.include bench/settled_op.inc
-VCLK clk_src 0 PULSE(0 {vdd} 10u 10n 10n 4.99u 10u)
-VEN en_src 0 {vdd}
+VCLK clk_src 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
 VRANGE range_src 0 0
-ILOAD vout 0 PWL(0 0 5u 50u)
+ILOAD vout 0 PWL(0 0 80u 0 85u 50u)
 
 .control
 set num_threads=1
-save v(vout)
-tran 50n 130u 0 100n
-* last three whole chopping periods
-meas tran vmax max v(vout) from=100u to=130u
-meas tran vmin min v(vout) from=100u to=130u
-meas tran vavg avg v(vout) from=100u to=130u
+set xtrtol=7
+set tmax = 100n
+if $?halfstep
+  set tmax = 50n
+end
+save v(vout) v(xldo.boost) v(vin)
+tran 50n 330u 0 $tmax
+
+* three whole chopping periods, five eco time constants at ss_cold after boost ends
+meas tran boost_v find v(xldo.boost) at=300u
+meas tran vmax max v(vout) from=300u to=330u
+meas tran vmin min v(vout) from=300u to=330u
+meas tran vavg avg v(vout) from=300u to=330u
 let ripple = (vmax - vmin)*1e3
-echo "ripple_mv = $&ripple"
+let boost_ratio = boost_v/v(vin)[0]
+echo "boost_v = $&boost_v"
+if boost_ratio < 0.5
+  echo "ripple_mv = $&ripple"
+else
+  echo "boost still high at the read window, no ripple figure"
+end
 echo "vout_v = $&vavg"
 .endc
 .end

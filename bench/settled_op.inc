@@ -1,10 +1,7 @@
-* operating-point help for the benches that start settled
+* operating-point help for iq, which starts settled with the transistor logic after READY
 
 * The beta multiplier also balances with no current at all, and the operating-point
-* search can land there (VOUT at -0.4 V under a 100 uA sink in one mismatch sample at tt).
-* Hints on its core steer the search to the running state, and the benches ramp their
-* loads in over the first 5 us, so a sink cannot hold VOUT below ground at the operating point. An .ic holding the core's gate
-* instead shifts the whole operating point at the hot and cold corners.
+* search can land there. Hints on its core steer the search to the running state.
 .nodeset v(xldo.xbias.vn)=0.5 v(xldo.xbias.nr)=0.069 v(xldo.xbias.vp)={vdd-1.0}
 
 * divider taps near their regulated levels, so the operating-point search keeps the

@@ -1,8 +1,7 @@
-* regulator with the pin impedances of its sources
+* pin impedances of the regulator's sources
 * Each bench gives VIN (vin), VREFSRC (vref_src), VCLK (clk_src), VEN (en_src) and VRANGE (range_src).
 RREF vref_src vref 10k
 CREF vref 0 2p
 RCLK clk_src clk 1k
 REN en_src en 1k
 RRANGE range_src range 1k
-XLDO vin 0 vout vref clk en range ready aurel_ldo

@@ -1,21 +1,23 @@
 * AUREL start-up from enable, eco range
-.include spice/aurel_ldo.spice
-.include bench/sources.inc
+.include bench/regulator.inc
+.param ctrl_ready=0
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
-* The logic counts through this run. At ngspice's default tolerances its flops can
-* miss clock edges, so this deck tightens them.
-.option reltol=1e-4 trtol=1
 VCLK clk_src 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
 VEN en_src 0 PWL(0 0 10u 0 10.1u {vdd})
 VRANGE range_src 0 0
 
 .control
 set num_threads=1
+set xtrtol=7
+set tmax = 200n
+if $?halfstep
+  set tmax = 100n
+end
 save v(vout) v(ready) v(vin)
-tran 50n 360u 0 200n
+tran 50n 360u 0 $tmax
 
-* final level over the last whole chopping periods
+* final level over the last whole chopping periods, 150 us after boost ends
 meas tran vfinal avg v(vout) from=320u to=360u
 let band = abs(v(vout) - vfinal) - 0.01*vfinal
 meas tran tsettle when band=0 cross=last

@@ -11,8 +11,8 @@ import sys
 
 # register values once READY has risen: the count stops at 24, boost is low
 READY_STATE = {
-    "READY": 1,
-    "boost": 0,
+    "ready_q": 1,
+    "boost_q": 0,
     "run": 1,
     "sync_0_": 1,
     "count_0_": 0,
@@ -21,6 +21,9 @@ READY_STATE = {
     "count_3_": 1,
     "count_4_": 1,
 }
+
+# the clock gate's latch, open while CLK is low, holds the counter's enable
+LATCH_STATE = {"enable_latched": (1, 0)}
 
 # 1.4 V is a clear high at every supply, and the latches restore the full level.
 

@@ -17,6 +17,8 @@ synth -top aurel_ctrl -flatten
 # flops and latches, then gates
 dfflibmap {*}$avoid -liberty $liberty
 abc {*}$avoid -liberty $liberty
+# buffers on every port, so the analog blocks see kit cells at the interface
+iopadmap -bits -inpad sky130_fd_sc_hd__clkbuf_1 X:A -outpad sky130_fd_sc_hd__buf_2 A:X
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero
 splitnets -ports

@@ -6,3 +6,7 @@
 .subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI
 + LO
 .ends
+.subckt sky130_fd_sc_hd__clkbuf_1 A VGND VNB VPB VPWR X
+.ends
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+.ends
