@@ -6,10 +6,7 @@ VNS normal 0 0
 VDDS vdd 0 {vdd}
 XFB vout fb cmp x normal 0 aurel_fb
 
-* res_xhigh_po can run away during the first Newton steps; start the divider near its solution
-.nodeset v(fb)=0.6 v(xfb.r1_1)=1.14 v(xfb.r1_2)=1.08 v(xfb.r1_3)=1.02 v(xfb.r1_4)=0.96
-+ v(xfb.r1_5)=0.90 v(xfb.r1_6)=0.84 v(xfb.r1_7)=0.78 v(xfb.r1_8)=0.72 v(xfb.r1_9)=0.66 v(xfb.r2_1)=0.54
-+ v(xfb.r2_2)=0.48 v(xfb.r2_3)=0.42 v(xfb.r2_4)=0.36 v(xfb.r2_5)=0.30 v(xfb.r2_6)=0.24 v(xfb.r2_7)=0.18 v(xfb.r2_8)=0.12 v(xfb.r2_9)=0.06
+* the divider's taps get their start values from aurel_fb itself
 
 .control
 set num_threads=1

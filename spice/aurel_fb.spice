@@ -1,8 +1,10 @@
 * AUREL divider and compensation capacitors
 .subckt aurel_fb VOUT FB CMP X normal VSS
 
-* R1 = R2 = 500 kOhm, ten 50 kOhm segments a leg (8,100 um2 of body each)
-* res_xhigh_po can settle on a false operating point, so benches print FB against VOUT/2.
+* R1 = R2 = 500 kOhm, ten 50 kOhm segments a leg
+* w=5.73 l=141.76 is 812 um2 a segment and 8,120 um2 a leg, which gave 1.6 mV of output
+* error at 3 sigma over 30 samples against the 2 mV budget. 500 kOhm a leg keeps the divider
+* at 1.2 uA, a fifth of the eco quiescent budget.
 XR1_01 VOUT r1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=141.76
 XR1_02 r1_1 r1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=141.76
 XR1_03 r1_2 r1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=141.76
@@ -24,9 +26,18 @@ XR2_08 r2_7 r2_8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=141.76
 XR2_09 r2_8 r2_9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=141.76
 XR2_10 r2_9 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=141.76
 
+* res_xhigh_po can settle on a false operating point of hundreds of volts, so the taps
+* start the search near their regulated levels in every bench.
+.nodeset v(FB)=0.60
+.nodeset v(r1_1)=1.14 v(r1_2)=1.08 v(r1_3)=1.02 v(r1_4)=0.96 v(r1_5)=0.90
+.nodeset v(r1_6)=0.84 v(r1_7)=0.78 v(r1_8)=0.72 v(r1_9)=0.66
+.nodeset v(r2_1)=0.54 v(r2_2)=0.48 v(r2_3)=0.42 v(r2_4)=0.36 v(r2_5)=0.30
+.nodeset v(r2_6)=0.24 v(r2_7)=0.18 v(r2_8)=0.12 v(r2_9)=0.06
+
 * Unit capacitor: cap_mim_m3_1 w=l=30, 1.82 pF at nominal. Tune Cc, Cx and Cout by adding or removing units.
 
 * Cc, 8 units (14.5 pF), bottom plate on VOUT
+* about 15 pF keeps the amplifier's noise share near 50 uV
 XCC1 CMP VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC2 CMP VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC3 CMP VOUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -50,16 +61,19 @@ XCX09 X m sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX10 X m sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX11 X m sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Rx, 46 kOhm
-XRX1 m rx1 VSS sky130_fd_pr__res_high_po w=1 l=34
-XRX2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=1 l=34
-XRX3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=1 l=34
-XRX4 rx3 VSS VSS sky130_fd_pr__res_high_po w=1 l=34
-* normal leg, 11 kOhm plus the switch, brings Rx to 9 kOhm
-XRXN1 m rxn VSS sky130_fd_pr__res_high_po w=1 l=33
-XMRX rxn normal VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Rx, 46 kOhm, four 11.4 kOhm segments
+* Magic extracts res_high_po only at its standard widths. 1.41 um halves the effect of the
+* width variation on Rx, and so on the damping, against 0.69 um. l=48.39 gives the 11.4 kOhm
+* of the first cut's w=1 l=34 at tt.
+XRX1 m rx1 VSS sky130_fd_pr__res_high_po w=1.41 l=48.39
+XRX2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=1.41 l=48.39
+XRX3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=1.41 l=48.39
+XRX4 rx3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=48.39
+* normal leg, 11.1 kOhm plus the switch, brings Rx to 9 kOhm
+XRXN1 m rxn VSS sky130_fd_pr__res_high_po w=1.41 l=46.99  $ 11.1 kOhm, as w=1 l=33 was
+XMRX rxn normal VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ on in normal, small against the leg
 
-* Cout, 55 units (100 pF)
+* Cout, 55 units (100 pF, the specified on-chip output capacitor)
 XCO01 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCO02 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCO03 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
