@@ -7,7 +7,7 @@ CONFIG := signoff/aurel.toml
 export TMPDIR := /tmp
 
 all: build/spice/aurel_ctrl.spice build/ctrl/ready_state.inc build/spice/aurel_ctrl_xspice.spice \
-	build/spice/aurel_ldo_xspice.spice
+	build/spice/aurel_ldo_xspice.spice build/spice/aurel_ldo_open.spice
 
 build/ctrl/aurel_ctrl.v: rtl/aurel_ctrl.sv scripts/synth_ctrl.tcl
 	mkdir -p build/ctrl
@@ -22,9 +22,13 @@ build/ctrl/ready_state.inc: build/spice/aurel_ctrl.spice scripts/ctrl_state.py
 build/spice/aurel_ctrl_xspice.spice: build/ctrl/aurel_ctrl.v scripts/ctrl_to_xspice.py scripts/ctrl_to_spice.py scripts/ctrl_state.py
 	$(PYTHON) scripts/ctrl_to_xspice.py $< $@
 
-build/spice/aurel_ldo_xspice.spice: spice/aurel_ldo.spice scripts/xspice_top.py
+build/spice/aurel_ldo_xspice.spice: spice/aurel_ldo.spice scripts/ldo_variants.py
 	mkdir -p build/spice
-	$(PYTHON) scripts/xspice_top.py $< $@
+	$(PYTHON) scripts/ldo_variants.py xspice $< $@
+
+build/spice/aurel_ldo_open.spice: spice/aurel_ldo.spice scripts/ldo_variants.py
+	mkdir -p build/spice
+	$(PYTHON) scripts/ldo_variants.py open $< $@
 
 build/.deps: requirements.txt
 	mkdir -p build

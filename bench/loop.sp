@@ -4,51 +4,38 @@
 * voltage and with current injection, then CMP the same way. Each pair gives the
 * loop gain by double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), which holds
 * whatever the impedances on either side of the break.
-* The logic is left out: boost is held low, as it is once start-up is over.
+* The logic is left out and boost held low, as it is once start-up is over.
 
-.subckt regulator_open vin clk en range boost vout fb_ea fb_div cmp_ea cmp_fb
+.include build/spice/aurel_ldo_open.spice
+
+* one regulator on its own pin impedances, its loop split at FB and CMP
+.subckt loop_copy vin clk_src en_src range_src boost vout fb_ea fb_div cmp_ea cmp_fb
 VREFSRC vref_src 0 0.6
-RREF vref_src vref 10k
-CREF vref 0 2p
-Xbias vin 0 en range boost vbp vcp vcn vbn normal strong bias_ok aurel_bias
-Xclk vin 0 clk bias_ok p1 p1b p2 p2b aurel_clk
-Xea vin 0 bias_ok vref fb_ea x cmp_ea p1 p1b p2 p2b vbp vcp vcn vbn aurel_ea
-Xdrv vin 0 bias_ok normal x g vout vbn aurel_drv
-Xfb vout fb_div cmp_fb x normal 0 aurel_fb
-Cw_x x 0 20f
-Cw_g g 0 40f
-Cw_cmp cmp_ea 0 15f
-Cw_fb fb_ea 0 15f
-Cw_bias_ok bias_ok 0 10f
-Cw_normal normal 0 10f
-* the logic's clock input on p2
-Cw_p2 p2 0 5f
-.ends regulator_open
+.include bench/sources.inc
+XLDO vin 0 vout vref clk en range boost fb_ea fb_div cmp_ea cmp_fb aurel_ldo_open
+.ends loop_copy
 
 VIN vin 0 {vdd}
 VCLK clk_src 0 {phase*vdd}
-RCLK clk_src clk 1k
 VEN en_src 0 {vdd}
-REN en_src en 1k
 VRANGE range_src 0 0
-RRANGE range_src range 1k
 VBOOST boost_src 0 0
 RBOOST boost_src boost 1k
 
 * FB break
-X1 vin clk en range boost vout1 fbx1 fby1 cmp1 cmp1 regulator_open
+X1 vin clk_src en_src range_src boost vout1 fbx1 fby1 cmp1 cmp1 loop_copy
 VINJ1 fbx1 fby1 dc 0 ac 1
 ILOAD1 vout1 0 10u
-X2 vin clk en range boost vout2 fbx2 fby2 cmp2 cmp2 regulator_open
+X2 vin clk_src en_src range_src boost vout2 fbx2 fby2 cmp2 cmp2 loop_copy
 VAM2 fbx2 fby2 dc 0
 IINJ2 0 fbx2 dc 0 ac 1
 ILOAD2 vout2 0 10u
 
 * CMP break
-X3 vin clk en range boost vout3 fb3 fb3 cmpx3 cmpy3 regulator_open
+X3 vin clk_src en_src range_src boost vout3 fb3 fb3 cmpx3 cmpy3 loop_copy
 VINJ3 cmpx3 cmpy3 dc 0 ac 1
 ILOAD3 vout3 0 10u
-X4 vin clk en range boost vout4 fb4 fb4 cmpx4 cmpy4 regulator_open
+X4 vin clk_src en_src range_src boost vout4 fb4 fb4 cmpx4 cmpy4 loop_copy
 VAM4 cmpx4 cmpy4 dc 0
 IINJ4 0 cmpx4 dc 0 ac 1
 ILOAD4 vout4 0 10u

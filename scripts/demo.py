@@ -10,30 +10,25 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "demo"
-CELLS = ["aurel_bias", "aurel_clk", "aurel_ea", "aurel_drv", "aurel_fb", "aurel_ldo"]
+CELLS = ["aurel_bias", "aurel_clk", "aurel_ea", "aurel_drv", "aurel_fb"]
 
 DECK = """* AUREL at tt: eco start-up, then a normal-range load step
 .lib {kit}/libs.tech/combined/sky130.lib.spice tt
 .include {kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 {includes}
+.include bench/regulator.inc
 .temp 27
-* the logic counts during start-up, and its flops need tight tolerances in ngspice
-.option reltol=1e-4 trtol=1
-VIN vin 0 1.8
+.param vdd=1.8 ctrl_ready=0
+VIN vin 0 {{vdd}}
 VREFSRC vref_src 0 0.6
-RREF vref_src vref 10k
-CREF vref 0 2p
-VCLK clk_src 0 PULSE(0 1.8 5u 10n 10n 4.99u 10u)
-RCLK clk_src clk 1k
-VEN en_src 0 PWL(0 0 10u 0 10.1u 1.8)
-REN en_src en 1k
-VRANGE range_src 0 PWL(0 0 300u 0 300.1u 1.8)
-RRANGE range_src range 1k
+VCLK clk_src 0 PULSE(0 {{vdd}} 5u 10n 10n 4.99u 10u)
+VEN en_src 0 PWL(0 0 10u 0 10.1u {{vdd}})
+VRANGE range_src 0 PWL(0 0 300u 0 300.1u {{vdd}})
 ILOAD vout 0 PWL(0 0 320u 0 330u 100u 400u 100u 410u 3m)
-XLDO vin 0 vout vref clk en range ready aurel_ldo
 
 .control
 set num_threads=1
+set xtrtol=7
 save v(vout) v(ready) v(en)
 tran 50n 500u 0 200n
 meas tran vfinal avg v(vout) from=230u to=300u
@@ -58,15 +53,20 @@ wrdata {data} v(vout) v(ready) v(en)
 
 def main():
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    ctrl = ROOT / "build" / "spice" / "aurel_ctrl.spice"
-    if not ctrl.exists():
-        sys.exit(f"{ctrl} is missing: run make first")
+    for name in ("aurel_ctrl_xspice.spice", "aurel_ldo_xspice.spice"):
+        if not (ROOT / "build" / "spice" / name).exists():
+            sys.exit(f"build/spice/{name} is missing: run make first")
     OUT.mkdir(parents=True, exist_ok=True)
-    includes = "\n".join(f".include {ROOT / 'spice' / (c + '.spice')}" for c in CELLS) + f"\n.include {ctrl}"
+    includes = "\n".join(f".include {ROOT / 'spice' / (c + '.spice')}" for c in CELLS)
+
+    # The bench fixtures include their files from the project's root, so ngspice searches
+    # there, and the kit's init keeps the models' parameter checks as signoff runs them.
+    spinit = (kit / "libs.tech" / "ngspice" / "spinit").read_text()
+    (OUT / ".spiceinit").write_text(spinit + f"\nset sourcepath = ( {ROOT} )\n")
     data = OUT / "demo.dat"
     deck = OUT / "demo.sp"
     deck.write_text(DECK.format(kit=kit, includes=includes, data=data))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=OUT, timeout=1800)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=OUT, timeout=600)
     (OUT / "demo.log").write_text(run.stdout + run.stderr)
     figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", run.stdout, re.M))
     wanted = ["startup_us", "ready_us", "vout_eco_v", "vout_normal_v", "undershoot_mv"]

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "ctrl_to_xspice.py"
-TOP = ROOT / "scripts" / "xspice_top.py"
+TOP = ROOT / "scripts" / "ldo_variants.py"
 
 
 def run(netlist, tmp_path, liberty="ctrl_timing.lib"):
@@ -90,7 +90,7 @@ def test_top_swaps_the_logic(tmp_path):
     top.write_text(".subckt aurel_ldo VIN VSS VOUT\n\nXfb VOUT VSS aurel_fb\n"
                    "Xctrl VIN VSS p2 bias_ok boost READY aurel_ctrl\n.ends aurel_ldo\n")
     output = tmp_path / "out.spice"
-    result = subprocess.run([sys.executable, str(TOP), str(top), str(output)],
+    result = subprocess.run([sys.executable, str(TOP), "xspice", str(top), str(output)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     lines = output.read_text().splitlines()
@@ -102,6 +102,22 @@ def test_top_swaps_the_logic(tmp_path):
 def test_top_without_logic_fails(tmp_path):
     top = tmp_path / "top.spice"
     top.write_text(".subckt aurel_ldo VIN VSS VOUT\nXfb VOUT VSS aurel_fb\n.ends aurel_ldo\n")
-    result = subprocess.run([sys.executable, str(TOP), str(top), str(tmp_path / "out.spice")],
+    result = subprocess.run([sys.executable, str(TOP), "xspice", str(top), str(tmp_path / "out.spice")],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_open_top_splits_the_loop(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt aurel_ldo VIN VSS VOUT VREF CLK EN RANGE READY\n"
+                   "Xea VIN VSS VREF FB X CMP aurel_ea\nXfb VOUT FB CMP X normal VSS aurel_fb\n"
+                   "Xctrl VIN VSS p2 bias_ok boost READY aurel_ctrl\n.ends aurel_ldo\n")
+    output = tmp_path / "out.spice"
+    result = subprocess.run([sys.executable, str(TOP), "open", str(top), str(output)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    assert ".subckt aurel_ldo_open VIN VSS VOUT VREF CLK EN RANGE boost FB fb_div CMP cmp_fb" in lines
+    assert "Xea VIN VSS VREF FB X CMP aurel_ea" in lines
+    assert "Xfb VOUT fb_div cmp_fb X normal VSS aurel_fb" in lines
+    assert not any("aurel_ctrl" in line for line in lines)
