@@ -15,17 +15,20 @@ if $?halfstep
   set tmax = 100n
 end
 save v(vout) v(xldo.g) v(xldo.x)
-tran 50n 170u 0 $tmax
+tran 50n 300u 0 $tmax
 
-* The recovery from the 3 mA step lasts about 11 us at ss_cold, so the window starts 45 us after it.
-meas tran vout_v avg v(vout) from=130u to=170u
-meas tran first_half avg v(vout) from=130u to=150u
-meas tran g_v avg v(xldo.g) from=130u to=170u
-meas tran x_v avg v(xldo.x) from=130u to=170u
+* At ss_cold and 1.45 V the amplifier works near the top of its swing, and VOUT still rose
+* 10 mV between 130 and 170 us, so the window starts 175 us after the 3 mA step.
+meas tran vout_v avg v(vout) from=260u to=300u
+meas tran first_half avg v(vout) from=260u to=280u
+meas tran vout_early avg v(vout) from=130u to=170u
+meas tran g_v avg v(xldo.g) from=260u to=300u
+meas tran x_v avg v(xldo.x) from=260u to=300u
 let drift = (vout_v - first_half)*2e3
 echo "vout_v = $&vout_v"
 echo "pass_gate_v = $&g_v"
 echo "amp_out_v = $&x_v"
 echo "settle_drift_mv = $&drift"
+echo "vout_early_v = $&vout_early"
 .endc
 .end

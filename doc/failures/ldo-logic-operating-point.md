@@ -16,3 +16,7 @@ with VOUT at -0.4 V under the 100 uA sink. bench/settled_op.inc gives the core's
 running values as `.nodeset` hints. An `.ic` on the core's gate fixed that sample but moved
 the whole operating point at ss_cold and ff_hot, where that gate sits 70 mV higher or
 60 mV lower.
+
+Since the row benches run the logic as XSPICE gates and start from the regulator off (see
+ldo-false-operating-point.md), only iq uses the `.ic` state. The XSPICE flops take the same
+state from their `ic` parameter when a deck sets `ctrl_ready=1`.

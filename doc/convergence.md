@@ -1,0 +1,41 @@
+# Convergence and settling of the chopped benches
+
+Every figure here is from the schematic. The chopped benches run ngspice at its default
+tolerances with a maximum step of 200 ns (100 ns for ripple and loadstep), the logic as
+XSPICE gates and `set xtrtol=7`. We check each bench once at tt and at ss_cold against two
+tighter runs: reltol 1e-4, and separately a halved maximum step. A bench counts as converged
+when each of the two moves every figure by less than a tenth of its margin to the limit.
+Benches with mismatch rows use their first two samples.
+
+The tighter runs use two small configurations that include signoff/aurel.toml and change one
+setting each. signoff/converge/reltol.toml adds `reltol=1e-4` to every deck, and
+signoff/converge/halfstep.toml sets the variable halfstep, which every row deck reads to
+halve its maximum step. The commands, for each bench and corner:
+
+```
+signoff sim signoff/aurel.toml BENCH --corner CORNER -j 2 --out /tmp/bench/conv/base/BENCH_CORNER
+signoff sim signoff/converge/reltol.toml BENCH --corner CORNER -j 2 --out /tmp/bench/conv/reltol/BENCH_CORNER
+signoff sim signoff/converge/halfstep.toml BENCH --corner CORNER -j 2 --out /tmp/bench/conv/halfstep/BENCH_CORNER
+```
+
+with `--samples 2 --at vdd=1.45` added for error and error_held and `--samples 2` for ripple.
+
+## Settling
+
+Every settled bench starts from the regulator off (bench/started.inc, see
+doc/failures/ldo-false-operating-point.md) and enables it at 1 us. The loop's time constant at
+ss_cold is about 8 us in normal and 30 us in eco, so levels are read five time constants or
+more after the last disturbance.
+
+| Bench | Range | Last disturbance | Read window |
+|---|---|---|---|
+| error, error_held, dropout | normal | load ramp ends at 85 us | 130 to 170 us |
+| loadstep | normal | 0.1 mA ramp ends at 85 us | 130 to 160 us before the step |
+| ripple | eco | boost ends about 145 us | 300 to 330 us |
+| startup | eco | boost ends about 155 us | final level 320 to 360 us |
+| regulate | eco, then normal | each 10 us load edge | last 20 us of each level, 150 us (eco) or 50 us (normal) after the edge |
+
+error, error_held and dropout also print settle_drift_mv, the change of the level between the
+two halves of the window. It stayed within 0.25 mV in every run at tt.
+
+## Results
