@@ -98,9 +98,25 @@ make demo     # the regulator at tt: eco start-up, then a 0.1 to 3 mA step, figu
 make check    # the project's own tests, then `signoff run signoff/aurel.toml`, then the open items
 ```
 
-Both install the Python packages in requirements.txt and build the logic's netlist first.
-The demo takes about 17 minutes on one core, because the logic counts as transistors at
-tight tolerances. The whole check took 47 minutes on 8 cores.
+Both install the Python packages in requirements.txt and build the logic's netlists first.
+
+## Run times
+
+In the regulator's row benches the logic runs as XSPICE gates, typed out by
+scripts/ctrl_to_xspice.py from the same synthesized netlist as the transistor version, with
+the tt delays of the kit's Liberty. Its port buffers stay transistors, so the analog blocks
+drive and see real cells and the bridges sit inside the logic. The transistor netlist runs in
+iq, from its state after READY at reltol 1e-4, and in ctrl_count, where aurel_clk and
+aurel_bias drive it at every corner. Every settled bench starts from the regulator off and
+enables it at 1 us (bench/started.inc).
+
+One run of each bench at ss_cold, in CPU seconds on this machine (schematic):
+
+| Bench | CPU s a run | Runs in the sign-off | CPU s in all |
+|---|---|---|---|
+RUNTIME_TABLE
+
+`make demo` took DEMO_TIME on one core.
 
 ## Layout of the project
 
