@@ -34,21 +34,29 @@ meas tran vout_normal avg v(vout) from=150u to=190u
 let iq_eco = -ivin_eco*1e6
 let iq_normal = -ivin_normal*1e6
 let boost_limit = 0.2*v(vin)[0]
-let eco_ok = boost_eco < boost_limit & abs(vout_eco - 1.2) < 0.05
-let normal_ok = boost_normal < boost_limit & abs(vout_normal - 1.2) < 0.05
+let eco_offset = abs(vout_eco - 1.2)
+let normal_offset = abs(vout_normal - 1.2)
 echo "boost_eco_v = $&boost_eco"
 echo "boost_normal_v = $&boost_normal"
 echo "vout_eco_v = $&vout_eco"
 echo "vout_normal_v = $&vout_normal"
-if eco_ok
-  echo "iq_eco_ua = $&iq_eco"
+if boost_eco < boost_limit
+  if eco_offset < 0.05
+    echo "iq_eco_ua = $&iq_eco"
+  else
+    echo "VOUT off its level in eco, no iq_eco figure"
+  end
 else
-  echo "boost high or VOUT off its level in eco, no iq_eco figure"
+  echo "boost high in eco, no iq_eco figure"
 end
-if normal_ok
-  echo "iq_normal_ua = $&iq_normal"
+if boost_normal < boost_limit
+  if normal_offset < 0.05
+    echo "iq_normal_ua = $&iq_normal"
+  else
+    echo "VOUT off its level in normal, no iq_normal figure"
+  end
 else
-  echo "boost high or VOUT off its level in normal, no iq_normal figure"
+  echo "boost high in normal, no iq_normal figure"
 end
 .endc
 .end
