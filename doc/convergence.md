@@ -39,3 +39,22 @@ error, error_held and dropout also print settle_drift_mv, the change of the leve
 two halves of the window. It stayed within 0.25 mV in every run at tt.
 
 ## Results
+
+The table is filled from the runs above (first two mismatch samples where the row has any).
+A run that gave no figure shows a dash.
+
+CONVERGENCE_TABLE
+
+## What the read windows changed
+
+Three figures of the first cut were read before the loop had settled.
+
+- regulate read each eco level 50 us after its edge, under two time constants at ss_cold.
+  With 150 us the worst level error at ss_cold is 1.05 mV (eco 200 uA reads -0.76 mV), where
+  the first cut printed 18.9 mV. At tt a normal level read 60 us after the change from eco to
+  normal gave -14.1 mV with 92 mV peak-to-peak, and 0.82 mV once read 160 us after it. The
+  range change has its own row, so regulate now reads normal's first level 160 us after it.
+- dropout at ss_cold and 1.45 V read 1.1933 V over 130 to 170 us, still rising by 10 mV
+  between the window's halves, because the amplifier works near the top of its swing there.
+  The window now starts 175 us after the 3 mA step.
+- error_held gets the same window as error, 45 us after the load ramp.
