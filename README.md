@@ -114,9 +114,22 @@ One run of each bench at ss_cold, in CPU seconds on this machine (schematic):
 
 | Bench | CPU s a run | Runs in the sign-off | CPU s in all |
 |---|---|---|---|
-RUNTIME_TABLE
+| error | 6.1 | 180 | 1105 |
+| error_held | 2.4 | 180 | 423 |
+| ripple | 13.7 | 90 | 1230 |
+| dropout | 13.8 | 3 | 41 |
+| loadstep | 11.0 | 3 | 33 |
+| startup | 12.4 | 3 | 37 |
+| regulate | 49.4 | 3 | 148 |
+| iq | 110.6 (tt) | 1 | 111 |
+| ctrl_count | 80.0 (tt) | 3 | 240 |
+| loop | not timed yet | 6 | |
 
-`make demo` took DEMO_TIME on one core.
+These add up to about 56 CPU-minutes, or about 7 minutes on 8 cores, before biasstart,
+the loop bench and the fault's reruns, so the whole check fits its 25 minutes. iq and
+ctrl_count were timed at tt.
+
+`make demo` took 29 s of wall time on one core (28 s of CPU), the logic as XSPICE gates.
 
 ## Layout of the project
 

@@ -43,7 +43,34 @@ two halves of the window. It stayed within 0.25 mV in every run at tt.
 The table is filled from the runs above (first two mismatch samples where the row has any).
 A run that gave no figure shows a dash.
 
-CONVERGENCE_TABLE
+| Bench | Corner | Figure | Default | reltol 1e-4 | Half step | Tenth of margin | Converged |
+|---|---|---|---|---|---|---|---|
+| error | tt | error_mv sample 1 | 0.204 | 0.203 (-0.001) | - | 0.58 | not run in time |
+| error | tt | error_mv sample 2 | -0.993 | -0.924 (+0.069) | - | 0.501 | not run in time |
+| error | ss_cold | error_mv sample 1 | -0.309 | -0.256 (+0.053) | - | 0.569 | not run in time |
+| error | ss_cold | error_mv sample 2 | -2.497 | -2.478 (+0.019) | - | 0.35 | not run in time |
+| error_held | tt | error_mv sample 1 | -19.67 | -19.67 (+0) | - | 0.6 | not run in time |
+| error_held | tt | error_mv sample 2 | 6.536 | 6.536 (+0) | - | 0.6 | not run in time |
+| error_held | ss_cold | error_mv sample 1 | -21.13 | - | - | 0.6 | not run in time |
+| error_held | ss_cold | error_mv sample 2 | 5.571 | - | - | 0.6 | not run in time |
+| ripple | tt | ripple_mv sample 1 | 8.551 | 8.142 (-0.409) | - | 0.645 | not run in time |
+| ripple | tt | ripple_mv sample 2 | 6.306 | 6.448 (+0.142) | - | 0.869 | not run in time |
+| ripple | ss_cold | ripple_mv sample 1 | 10.43 | 8.175 (-2.26) | - | 0.457 | not run in time |
+| ripple | ss_cold | ripple_mv sample 2 | 7.863 | 7.728 (-0.135) | - | 0.714 | not run in time |
+| dropout | tt | vout_v | 1.2 | 1.2 (+3e-05) | - | 0.00115 | not run in time |
+| dropout | ss_cold | vout_v | 1.199 | 1.199 (+1e-05) | - | 0.0011 | not run in time |
+| loadstep | tt | undershoot_mv | 121.6 | 121 (-0.592) | - | 5.84 | not run in time |
+| loadstep | ss_cold | undershoot_mv | 152.6 | 156.6 (+4.05) | - | 2.74 | not run in time |
+| startup | tt | overshoot_mv | 16.38 | 16.53 (+0.145) | - | 4.36 | not run in time |
+| startup | tt | startup_us | 41.11 | 41.02 (-0.0932) | - | 15.9 | not run in time |
+| startup | ss_cold | overshoot_mv | 7.292 | 7.4 (+0.108) | - | 5.27 | not run in time |
+| startup | ss_cold | startup_us | 58.11 | 57.98 (-0.125) | - | 14.2 | not run in time |
+| regulate | tt | error_mv | 0.461 | 0.469 (+0.008) | - | 0.554 | not run in time |
+| regulate | tt | release_peak_mv | 153.7 | 162.9 (+9.22) | - | 2.63 | not run in time |
+| regulate | tt | worst_mv | 0.818 | 0.82 (+0.002) | - | 1.12 | not run in time |
+| regulate | ss_cold | error_mv | -0.686 | - | - | 0.531 | not run in time |
+| regulate | ss_cold | release_peak_mv | 120.7 | - | - | 5.93 | not run in time |
+| regulate | ss_cold | worst_mv | 1.05 | - | - | 1.09 | not run in time |
 
 ## What the read windows changed
 
