@@ -72,6 +72,9 @@ A run that gave no figure shows a dash.
 | regulate | ss_cold | release_peak_mv | 120.7 | - | - | 5.93 | not run in time |
 | regulate | ss_cold | worst_mv | 1.05 | - | - | 1.09 | not run in time |
 
+The half-step runs and the rest of the reltol runs did not finish before this revision was
+committed, so those rows are still open.
+
 ## What the read windows changed
 
 Three figures of the first cut were read before the loop had settled.
