@@ -23,7 +23,7 @@ end
 save v(vout)
 tran 50n 1480u 0 $tmax
 
-* Eco's first level starts 155 us after boost ends. Peak-to-peak in each window shows
+* Eco's first level is read from 144 us after boost ends. Peak-to-peak in each window shows
 * any ringing that outlasts the settling time.
 set worst = 0
 set swing_worst = 0

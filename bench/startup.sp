@@ -17,7 +17,7 @@ end
 save v(vout) v(ready) v(vin)
 tran 50n 360u 0 $tmax
 
-* final level over the last whole chopping periods, 150 us after boost ends
+* final level over the last whole chopping periods, from 175 us after boost ends
 meas tran vfinal avg v(vout) from=320u to=360u
 let band = abs(v(vout) - vfinal) - 0.01*vfinal
 meas tran tsettle when band=0 cross=last
