@@ -17,8 +17,7 @@ Xdut vin_l 0 clk bias_ok boost ready aurel_ctrl
 * loads: the range NOR in aurel_bias on boost, an inverter on READY
 Xlb_n lb boost 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlb_p lb boost vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xlr_n lr ready 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlr_p lr ready vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.include bench/ready_load.inc
 
 .option reltol=1e-4
 
