@@ -122,12 +122,12 @@ One run of each bench at ss_cold, in CPU seconds on this machine (schematic):
 | startup | 12.4 | 3 | 37 |
 | regulate | 49.4 | 3 | 148 |
 | iq | 110.6 (tt) | 1 | 111 |
-| ctrl_count | 80.0 (tt) | 3 | 240 |
-| loop | not timed yet | 6 | |
+| ctrl_count | 88.5 | 3 | 266 |
+| loop | 48 (tt) | 6 | 288 |
 
-These add up to about 56 CPU-minutes, or about 7 minutes on 8 cores, before biasstart,
-the loop bench and the fault's reruns, so the whole check fits its 25 minutes. iq and
-ctrl_count were timed at tt.
+These add up to about 61 CPU-minutes, or about 8 minutes on 8 cores, before biasstart and
+the fault's reruns of it, so the whole check fits its 25 minutes. iq and loop were timed
+at tt.
 
 `make demo` took 29 s of wall time on one core (28 s of CPU), the logic as XSPICE gates.
 
