@@ -29,14 +29,16 @@ more after the last disturbance.
 
 | Bench | Range | Last disturbance | Read window |
 |---|---|---|---|
-| error, error_held, dropout | normal | load ramp ends at 85 us | 130 to 170 us |
+| error, error_held | normal | load ramp ends at 85 us | 130 to 170 us |
+| dropout | normal | 3 mA ramp ends at 85 us | 260 to 300 us |
 | loadstep | normal | 0.1 mA ramp ends at 85 us | 130 to 160 us before the step |
 | ripple | eco | boost ends at 136 us | 300 to 330 us |
 | startup | eco | boost ends at 145 us | final level 320 to 360 us |
 | regulate | eco, then normal | each 10 us load edge | last 20 us of each level, 150 us (eco) or 50 us (normal) after the edge |
 
 error, error_held and dropout also print settle_drift_mv, the change of the level between the
-two halves of the window. It stayed within 0.25 mV in every run at tt.
+two halves of the window. It stayed within 0.25 mV in every run at tt and ss_cold once the
+dropout window had moved.
 
 ## Results
 
