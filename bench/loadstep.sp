@@ -14,6 +14,11 @@ set tmax = 100n
 if $?halfstep
   set tmax = 50n
 end
+* The undershoot moved 4 mV at ss_cold between the default reltol and 1e-4.
+option reltol=1e-4
+if $?tightreltol
+  option reltol=1e-5
+end
 save v(vout)
 tran 50n 260u 0 $tmax
 meas tran vbefore avg v(vout) from=130u to=160u

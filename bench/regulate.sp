@@ -20,6 +20,11 @@ set tmax = 200n
 if $?halfstep
   set tmax = 100n
 end
+* The release peaks moved 9 mV at tt between the default reltol and 1e-4.
+option reltol=1e-4
+if $?tightreltol
+  option reltol=1e-5
+end
 save v(vout)
 tran 50n 1480u 0 $tmax
 

@@ -14,6 +14,12 @@ set tmax = 100n
 if $?halfstep
   set tmax = 50n
 end
+* At the default reltol a clock edge now and then puts a false jump of 4 mV on VOUT
+* (ss_cold, sample 1: 10.4 mV of ripple, 8.2 mV at 1e-4 and at 1e-4 with half the step).
+option reltol=1e-4
+if $?tightreltol
+  option reltol=1e-5
+end
 save v(vout) v(xldo.boost) v(vin)
 tran 50n 330u 0 $tmax
 
