@@ -18,8 +18,9 @@ The search needed dynamic gmin stepping there, and it settled with the divider's
 res_xhigh_po body expressions far out of range (FB at -3.1 V while VOUT sits at 2.1 V). No
 physical state has that, and the transient then holds it, because the loop cannot pull a
 divider that the model itself holds. The `.nodeset` hints on the taps only start the search
-and cannot stop it from leaving. The res_xhigh_po overflow of the first cut (ff_hot, 1.45 V)
-did not show in these operating points.
+and cannot stop it from leaving. The res_xhigh_po overflow of the first cut (error at ff_hot
+and 1.45 V, ripple at ss_cold) did not show in these operating points, nor in the ripple
+deck's operating point over 30 samples at ss_cold.
 
 With EN low only one state exists: the bias is dead, G sits at VIN and the divider at ground.
 So the settled benches now share bench/started.inc. It takes the operating point with EN
@@ -28,6 +29,9 @@ through a real start-up. Loads ramp in at 80 us, when the normal range is up at 
 a current sink never pulls VOUT below ground during start-up. Levels are read 45 us (normal)
 or 150 us (eco, after boost ends) later. The XSPICE logic makes this affordable: a 170 us
 error run takes about 8 s at tt.
+
+With the new start, error at tt and 1.95 V over 20 samples and at ff_hot and 1.45 V over
+30 samples gave a value in every run (schematic). Sample 20 at tt and 1.95 V reads 1.80 mV.
 
 The divider's start values moved into aurel_fb itself, so every bench that instantiates it,
 fb_dc and the loop included, gets them. iq still starts settled because its logic runs as
