@@ -16,11 +16,12 @@ ILOAD vout 0 PWL(0 0 300u 0 310u 10u 480u 10u 490u 200u 660u 200u 670u 0
 .control
 set num_threads=1
 set xtrtol=7
-set tmax = 200n
+set tmax = 100n
 if $?halfstep
-  set tmax = 100n
+  set tmax = 50n
 end
-* The release peaks moved 9 mV at tt between the default reltol and 1e-4.
+* The release peaks are fast, and at tt they moved 9 mV from the default reltol to 1e-4
+* and 7 mV more from a 200 ns to a 100 ns step.
 option reltol=1e-4
 if $?tightreltol
   option reltol=1e-5
