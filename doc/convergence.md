@@ -1,16 +1,21 @@
 # Convergence and settling of the chopped benches
 
-Every figure here is from the schematic. The chopped benches run ngspice at its default
-tolerances with a maximum step of 200 ns (100 ns for ripple and loadstep), the logic as
-XSPICE gates and `set xtrtol=7`. We check each bench once at tt and at ss_cold against two
-tighter runs: reltol 1e-4, and separately a halved maximum step. A bench counts as converged
-when each of the two moves every figure by less than a tenth of its margin to the limit.
-Benches with mismatch rows use their first two samples.
+Every figure here is from the schematic. The row benches run the logic as XSPICE gates with
+`set xtrtol=7`. error, error_held, dropout and startup run at ngspice's default tolerances
+with a 200 ns maximum step, and ripple, loadstep and regulate at reltol 1e-4 with a 100 ns
+step. We check each bench once at tt and at ss_cold against two tighter runs: reltol ten
+times tighter, and separately a halved maximum step. A bench counts as converged when each
+of the two moves every figure by less than a tenth of its margin to the limit. Benches with
+mismatch rows use their first two samples, and error_held, which has no limit, is held to a
+tenth of output_error's 6 mV.
 
 The tighter runs use two small configurations that include signoff/aurel.toml and change one
-setting each. signoff/converge/reltol.toml adds `reltol=1e-4` to every deck, and
+setting each. signoff/converge/reltol.toml adds `reltol=1e-4` to every deck and sets the
+variable tightreltol, which takes the decks that set 1e-4 themselves to 1e-5.
 signoff/converge/halfstep.toml sets the variable halfstep, which every row deck reads to
-halve its maximum step. The commands, for each bench and corner:
+halve its maximum step, and signoff/converge/both.toml does both, which we used to choose
+the settings. The commands, for each bench and corner (the second round wrote to
+/tmp/bench/conv2):
 
 ```
 signoff sim signoff/aurel.toml BENCH --corner CORNER -j 2 --out /tmp/bench/conv/base/BENCH_CORNER
@@ -42,40 +47,23 @@ dropout window had moved.
 
 ## Results
 
-The table is filled from the runs above (first two mismatch samples where the row has any).
-A run that gave no figure shows a dash.
+The first round ran every bench at ngspice's default reltol (1e-3). error, error_held,
+dropout and startup passed. ripple, loadstep and regulate did not, so they now set reltol to
+1e-4 in their control blocks (regulate also takes a 100 ns step), and the second round checks
+those settings. For a deck that already sets 1e-4, signoff/converge/reltol.toml also sets the
+variable tightreltol, which takes that deck to 1e-5.
 
-| Bench | Corner | Figure | Default | reltol 1e-4 | Half step | Tenth of margin | Converged |
-|---|---|---|---|---|---|---|---|
-| error | tt | error_mv sample 1 | 0.204 | 0.203 (-0.001) | - | 0.58 | not run in time |
-| error | tt | error_mv sample 2 | -0.993 | -0.924 (+0.069) | - | 0.501 | not run in time |
-| error | ss_cold | error_mv sample 1 | -0.309 | -0.256 (+0.053) | - | 0.569 | not run in time |
-| error | ss_cold | error_mv sample 2 | -2.497 | -2.478 (+0.019) | - | 0.35 | not run in time |
-| error_held | tt | error_mv sample 1 | -19.67 | -19.67 (+0) | - | 0.6 | not run in time |
-| error_held | tt | error_mv sample 2 | 6.536 | 6.536 (+0) | - | 0.6 | not run in time |
-| error_held | ss_cold | error_mv sample 1 | -21.13 | - | - | 0.6 | not run in time |
-| error_held | ss_cold | error_mv sample 2 | 5.571 | - | - | 0.6 | not run in time |
-| ripple | tt | ripple_mv sample 1 | 8.551 | 8.142 (-0.409) | - | 0.645 | not run in time |
-| ripple | tt | ripple_mv sample 2 | 6.306 | 6.448 (+0.142) | - | 0.869 | not run in time |
-| ripple | ss_cold | ripple_mv sample 1 | 10.43 | 8.175 (-2.26) | - | 0.457 | not run in time |
-| ripple | ss_cold | ripple_mv sample 2 | 7.863 | 7.728 (-0.135) | - | 0.714 | not run in time |
-| dropout | tt | vout_v | 1.2 | 1.2 (+3e-05) | - | 0.00115 | not run in time |
-| dropout | ss_cold | vout_v | 1.199 | 1.199 (+1e-05) | - | 0.0011 | not run in time |
-| loadstep | tt | undershoot_mv | 121.6 | 121 (-0.592) | - | 5.84 | not run in time |
-| loadstep | ss_cold | undershoot_mv | 152.6 | 156.6 (+4.05) | - | 2.74 | not run in time |
-| startup | tt | overshoot_mv | 16.38 | 16.53 (+0.145) | - | 4.36 | not run in time |
-| startup | tt | startup_us | 41.11 | 41.02 (-0.0932) | - | 15.9 | not run in time |
-| startup | ss_cold | overshoot_mv | 7.292 | 7.4 (+0.108) | - | 5.27 | not run in time |
-| startup | ss_cold | startup_us | 58.11 | 57.98 (-0.125) | - | 14.2 | not run in time |
-| regulate | tt | error_mv | 0.461 | 0.469 (+0.008) | - | 0.554 | not run in time |
-| regulate | tt | release_peak_mv | 153.7 | 162.9 (+9.22) | - | 2.63 | not run in time |
-| regulate | tt | worst_mv | 0.818 | 0.82 (+0.002) | - | 1.12 | not run in time |
-| regulate | ss_cold | error_mv | -0.686 | - | - | 0.531 | not run in time |
-| regulate | ss_cold | release_peak_mv | 120.7 | - | - | 5.93 | not run in time |
-| regulate | ss_cold | worst_mv | 1.05 | - | - | 1.09 | not run in time |
+First round, every deck at the default reltol:
 
-The half-step runs and the rest of the reltol runs did not finish before this revision was
-committed, so those rows are still open.
+FIRST_TABLE
+
+ripple at ss_cold shows the false jumps: in sample 1 one clock edge (320 us) put a 7 mV spike
+on VOUT where the other edges gave 3 mV, so the peak-to-peak read 10.4 mV. At reltol 1e-4 it
+read 8.18 mV, and 8.18 mV again at 1e-4 with half the step.
+
+Second round, ripple, loadstep and regulate at their new settings:
+
+SECOND_TABLE
 
 ## What the read windows changed
 
