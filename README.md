@@ -116,18 +116,19 @@ One run of each bench at ss_cold, in CPU seconds on this machine (schematic):
 |---|---|---|---|
 | error | 6.1 | 180 | 1105 |
 | error_held | 2.4 | 180 | 423 |
-| ripple | 13.7 | 90 | 1230 |
+| ripple | 29.7 | 90 | 2669 |
 | dropout | 13.8 | 3 | 41 |
-| loadstep | 11.0 | 3 | 33 |
+| loadstep | 25.8 | 3 | 77 |
 | startup | 12.4 | 3 | 37 |
-| regulate | 49.4 | 3 | 148 |
+| regulate | 134.3 | 3 | 403 |
 | iq | 110.6 (tt) | 1 | 111 |
 | ctrl_count | 88.5 | 3 | 266 |
-| loop | 48 (tt) | 6 | 288 |
+| loop | 57.6 | 6 | 346 |
 
-These add up to about 61 CPU-minutes, or about 8 minutes on 8 cores, before biasstart and
-the fault's reruns of it, so the whole check fits its 25 minutes. iq and loop were timed
-at tt.
+These add up to about 91 CPU-minutes, or about 12 minutes on 8 cores, before biasstart and
+the fault's reruns of it, so the whole check fits its 25 minutes. iq was timed at tt.
+ripple, loadstep and regulate run at reltol 1e-4 (see doc/convergence.md), which roughly
+doubles their time.
 
 `make demo` took 29 s of wall time on one core (28 s of CPU), the logic as XSPICE gates.
 
