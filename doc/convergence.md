@@ -55,7 +55,34 @@ variable tightreltol, which takes that deck to 1e-5.
 
 First round, every deck at the default reltol:
 
-FIRST_TABLE
+| Bench | Corner | Figure | reltol | As set | reltol tighter | Half step | Tenth of margin | Converged |
+|---|---|---|---|---|---|---|---|---|
+| error | tt | error_mv sample 1 | 1e-3 | 0.204 | 0.203 (-0.001) | 0.222 (+0.018) | 0.58 | yes |
+| error | tt | error_mv sample 2 | 1e-3 | -0.993 | -0.924 (+0.069) | -1.012 (-0.019) | 0.501 | yes |
+| error | ss_cold | error_mv sample 1 | 1e-3 | -0.309 | -0.256 (+0.053) | -0.31 (-0.001) | 0.569 | yes |
+| error | ss_cold | error_mv sample 2 | 1e-3 | -2.497 | -2.478 (+0.019) | -2.493 (+0.004) | 0.35 | yes |
+| error_held | tt | error_mv sample 1 | 1e-3 | -19.67 | -19.67 (+0) | -19.67 (+0) | 0.6 | yes |
+| error_held | tt | error_mv sample 2 | 1e-3 | 6.536 | 6.536 (+0) | 6.536 (+0) | 0.6 | yes |
+| error_held | ss_cold | error_mv sample 1 | 1e-3 | -21.13 | -21.13 (+0) | -21.13 (+0) | 0.6 | yes |
+| error_held | ss_cold | error_mv sample 2 | 1e-3 | 5.571 | 5.57 (-0.001) | 5.57 (-0.001) | 0.6 | yes |
+| ripple | tt | ripple_mv sample 1 | 1e-3 | 8.551 | 8.142 (-0.409) | 8.557 (+0.006) | 0.645 | yes |
+| ripple | tt | ripple_mv sample 2 | 1e-3 | 6.306 | 6.448 (+0.142) | 5.962 (-0.344) | 0.869 | yes |
+| ripple | ss_cold | ripple_mv sample 1 | 1e-3 | 10.43 | 8.175 (-2.26) | 6.578 (-3.85) | 0.457 | no |
+| ripple | ss_cold | ripple_mv sample 2 | 1e-3 | 7.863 | 7.728 (-0.135) | 9.146 (+1.28) | 0.714 | no |
+| dropout | tt | vout_v | 1e-3 | 1.2 | 1.2 (+3e-05) | 1.2 (+0) | 0.00115 | yes |
+| dropout | ss_cold | vout_v | 1e-3 | 1.199 | 1.199 (+1e-05) | 1.199 (+0) | 0.0011 | yes |
+| loadstep | tt | undershoot_mv | 1e-3 | 121.6 | 121 (-0.592) | 121.4 (-0.206) | 5.84 | yes |
+| loadstep | ss_cold | undershoot_mv | 1e-3 | 152.6 | 156.6 (+4.05) | 152.3 (-0.298) | 2.74 | no |
+| startup | tt | overshoot_mv | 1e-3 | 16.38 | 16.53 (+0.145) | 16.4 (+0.013) | 4.36 | yes |
+| startup | tt | startup_us | 1e-3 | 41.11 | 41.02 (-0.0932) | 41.11 (+0.0035) | 15.9 | yes |
+| startup | ss_cold | overshoot_mv | 1e-3 | 7.292 | 7.4 (+0.108) | 7.288 (-0.004) | 5.27 | yes |
+| startup | ss_cold | startup_us | 1e-3 | 58.11 | 57.98 (-0.125) | 58.08 (-0.0235) | 14.2 | yes |
+| regulate | tt | error_mv | 1e-3 | 0.461 | 0.469 (+0.008) | 0.462 (+0.001) | 0.554 | yes |
+| regulate | tt | release_peak_mv | 1e-3 | 153.7 | 162.9 (+9.22) | 160.9 (+7.21) | 2.63 | no |
+| regulate | tt | worst_mv | 1e-3 | 0.818 | 0.82 (+0.002) | 0.815 (-0.003) | 1.12 | yes |
+| regulate | ss_cold | error_mv | 1e-3 | -0.686 | -0.673 (+0.013) | -0.69 (-0.004) | 0.531 | yes |
+| regulate | ss_cold | release_peak_mv | 1e-3 | 120.7 | 118.3 (-2.42) | 111.2 (-9.5) | 5.93 | no |
+| regulate | ss_cold | worst_mv | 1e-3 | 1.05 | 1.036 (-0.014) | 1.049 (-0.001) | 1.09 | yes |
 
 ripple at ss_cold shows the false jumps: in sample 1 one clock edge (320 us) put a 7 mV spike
 on VOUT where the other edges gave 3 mV, so the peak-to-peak read 10.4 mV. At reltol 1e-4 it
@@ -63,7 +90,30 @@ read 8.18 mV, and 8.18 mV again at 1e-4 with half the step.
 
 Second round, ripple, loadstep and regulate at their new settings:
 
-SECOND_TABLE
+| Bench | Corner | Figure | reltol | As set | reltol tighter | Half step | Tenth of margin | Converged |
+|---|---|---|---|---|---|---|---|---|
+| ripple | tt | ripple_mv sample 1 | 1e-4 | 8.142 | 8.158 (+0.016) | 8.127 (-0.015) | 0.686 | yes |
+| ripple | tt | ripple_mv sample 2 | 1e-4 | 6.448 | 6.43 (-0.018) | 6.451 (+0.003) | 0.855 | yes |
+| ripple | ss_cold | ripple_mv sample 1 | 1e-4 | 8.175 | 8.164 (-0.011) | 8.18 (+0.005) | 0.682 | yes |
+| ripple | ss_cold | ripple_mv sample 2 | 1e-4 | 7.728 | 7.817 (+0.089) | 7.749 (+0.021) | 0.727 | yes |
+| loadstep | tt | undershoot_mv | 1e-4 | 121 | 121.4 (+0.32) | 121.1 (+0.029) | 5.9 | yes |
+| loadstep | ss_cold | undershoot_mv | 1e-4 | 156.6 | 157.3 (+0.636) | 157.4 (+0.812) | 2.34 | yes |
+| regulate | tt | error_mv | 1e-4 | 0.469 | 0.468 (-0.001) | 0.468 (-0.001) | 0.553 | yes |
+| regulate | tt | release_peak_mv | 1e-4 | 169.6 | 169.7 (+0.104) | 159.6 (-9.99) | 1.04 | no |
+| regulate | tt | worst_mv | 1e-4 | 0.82 | 0.821 (+0.001) | 0.821 (+0.001) | 1.12 | yes |
+| regulate | ss_cold | error_mv | 1e-4 | -0.673 | -0.671 (+0.002) | -0.674 (-0.001) | 0.533 | yes |
+| regulate | ss_cold | release_peak_mv | 1e-4 | 119.2 | 120.7 (+1.5) | 118.9 (-0.321) | 6.08 | yes |
+| regulate | ss_cold | worst_mv | 1e-4 | 1.037 | 1.035 (-0.002) | 1.036 (-0.001) | 1.1 | yes |
+
+ripple, loadstep and regulate's level figures are converged at these settings. regulate's
+release peak at tt is not. The peak comes from the normal release (3 mA to 0.1 mA, 1240 to
+1250 us): as the load ramp ends, VOUT, X and G oscillate at about 3 MHz for 1.5 us, VOUT
+swinging between about +160 and -110 mV around its level, and then settle within 10 us.
+The largest swing of that burst depends on where the time points fall, so the peak reads
+169.6 mV at 100 ns, 169.7 mV at reltol 1e-5 and 159.6 mV at 50 ns. The burst, not the
+numerics, is what needs fixing: it looks like the release clamp in aurel_drv switching on
+and off within each cycle, which the driver's owner should confirm. Until then release_peak
+carries about 10 mV of numerical spread at tt.
 
 ## What the read windows changed
 
