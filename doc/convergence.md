@@ -111,9 +111,8 @@ release peak at tt is not. The peak comes from the normal release (3 mA to 0.1 m
 swinging between about +160 and -110 mV around its level, and then settle within 10 us.
 The largest swing of that burst depends on where the time points fall, so the peak reads
 169.6 mV at 100 ns, 169.7 mV at reltol 1e-5 and 159.6 mV at 50 ns. The burst, not the
-numerics, is what needs fixing: it looks like the release clamp in aurel_drv switching on
-and off within each cycle, which the driver's owner should confirm. Until then release_peak
-carries about 10 mV of numerical spread at tt.
+numerics, is what needs fixing, and until it is gone release_peak carries about 10 mV of
+numerical spread at tt.
 
 ## What the read windows changed
 
