@@ -30,8 +30,9 @@ a current sink never pulls VOUT below ground during start-up. Levels are read 45
 or 150 us (eco, after boost ends) later. The XSPICE logic makes this affordable: a 170 us
 error run takes about 8 s at tt.
 
-With the new start, error at tt and 1.95 V over 20 samples and at ff_hot and 1.45 V over
-30 samples gave a value in every run (schematic). Sample 20 at tt and 1.95 V reads 1.80 mV.
+With the new start, all 180 runs of error (three corners, 1.45 and 1.95 V, 30 samples
+each) gave a value, with VOUT between 1.190 and 1.205 V and every level within 0.3 mV of
+itself across the read window (schematic). Sample 20 at tt and 1.95 V reads 1.80 mV.
 
 The divider's start values moved into aurel_fb itself, so every bench that instantiates it,
 fb_dc and the loop included, gets them. iq still starts settled because its logic runs as
