@@ -110,9 +110,12 @@ release peak at tt is not. The peak comes from the normal release (3 mA to 0.1 m
 1250 us): as the load ramp ends, VOUT, X and G oscillate at about 3 MHz for 1.5 us, VOUT
 swinging between about +160 and -110 mV around its level, and then settle within 10 us.
 The largest swing of that burst depends on where the time points fall, so the peak reads
-169.6 mV at 100 ns, 169.7 mV at reltol 1e-5 and 159.6 mV at 50 ns. The burst, not the
-numerics, is what needs fixing, and until it is gone release_peak carries about 10 mV of
-numerical spread at tt.
+169.6 mV at 100 ns, 169.7 mV at reltol 1e-5 and 159.6 mV at 50 ns. A rerun of the same deck
+that saved aurel_drv's trigger nodes shows the release clamp firing and letting go about
+six times in that 1.5 us. Its trigger t swings between 0 and 1.8 V, and G follows it
+between 1.05 V and VIN, so VOUT falls as low as 133 mV under its level. Before the release
+the clamp stays quiet (u above 1.70 V). The chattering clamp, not the numerics, is what needs
+fixing, and until it is gone release_peak carries about 10 mV of numerical spread at tt.
 
 ## What the read windows changed
 
