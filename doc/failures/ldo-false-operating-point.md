@@ -32,7 +32,8 @@ error run takes about 8 s at tt.
 
 With the new start, all 180 runs of error (three corners, 1.45 and 1.95 V, 30 samples
 each) gave a value, with VOUT between 1.190 and 1.205 V and every level within 0.3 mV of
-itself across the read window (schematic). Sample 20 at tt and 1.95 V reads 1.80 mV.
+itself across the read window (schematic). Sample 20 at tt and 1.95 V reads 1.80 mV. The
+180 runs of error_held and the 90 of ripple (30 samples at each corner) gave a value each too.
 
 The divider's start values moved into aurel_fb itself, so every bench that instantiates it,
 fb_dc and the loop included, gets them. iq still starts settled because its logic runs as
