@@ -9,7 +9,8 @@ LAYOUTS := build/layout/aurel_fb.gds
 # abc hangs when TERM is unset and TMPDIR is long
 export TMPDIR := /tmp
 
-all: build/spice/aurel_ctrl.spice build/ctrl/ready_state.inc $(LAYOUTS)
+all: build/spice/aurel_ctrl.spice build/ctrl/ready_state.inc build/spice/aurel_ctrl_xspice.spice \
+	build/spice/aurel_ldo_xspice.spice build/spice/aurel_ldo_open.spice $(LAYOUTS)
 
 build/ctrl/aurel_ctrl.v: rtl/aurel_ctrl.sv scripts/synth_ctrl.tcl
 	mkdir -p build/ctrl
@@ -31,6 +32,17 @@ doc/layout_%.png: build/layout/%.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
 
 plots: $(LAYOUTS:build/layout/%.gds=doc/layout_%.png)
+
+build/spice/aurel_ctrl_xspice.spice: build/ctrl/aurel_ctrl.v scripts/ctrl_to_xspice.py scripts/ctrl_to_spice.py scripts/ctrl_state.py
+	$(PYTHON) scripts/ctrl_to_xspice.py $< $@
+
+build/spice/aurel_ldo_xspice.spice: spice/aurel_ldo.spice scripts/ldo_variants.py
+	mkdir -p build/spice
+	$(PYTHON) scripts/ldo_variants.py xspice $< $@
+
+build/spice/aurel_ldo_open.spice: spice/aurel_ldo.spice scripts/ldo_variants.py
+	mkdir -p build/spice
+	$(PYTHON) scripts/ldo_variants.py open $< $@
 
 build/.deps: requirements.txt
 	mkdir -p build

@@ -98,9 +98,39 @@ make demo     # the regulator at tt: eco start-up, then a 0.1 to 3 mA step, figu
 make check    # the project's own tests, then `signoff run signoff/aurel.toml`, then the open items
 ```
 
-Both install the Python packages in requirements.txt and build the logic's netlist first.
-The demo takes about 17 minutes on one core, because the logic counts as transistors at
-tight tolerances. The whole check took 47 minutes on 8 cores.
+Both install the Python packages in requirements.txt and build the logic's netlists first.
+
+## Run times
+
+In the regulator's row benches the logic runs as XSPICE gates, typed out by
+scripts/ctrl_to_xspice.py from the same synthesized netlist as the transistor version, with
+the tt delays of the kit's Liberty. Its port buffers stay transistors, so the analog blocks
+drive and see real cells and the bridges sit inside the logic. The transistor netlist runs in
+iq, from its state after READY at reltol 1e-4, and in ctrl_count, where aurel_clk and
+aurel_bias drive it at every corner. Every settled bench starts from the regulator off and
+enables it at 1 us (bench/started.inc).
+
+One run of each bench at ss_cold, in CPU seconds on this machine (schematic):
+
+| Bench | CPU s a run | Runs in the sign-off | CPU s in all |
+|---|---|---|---|
+| error | 6.1 | 180 | 1105 |
+| error_held | 2.4 | 180 | 423 |
+| ripple | 29.7 | 90 | 2669 |
+| dropout | 13.8 | 3 | 41 |
+| loadstep | 25.8 | 3 | 77 |
+| startup | 12.4 | 3 | 37 |
+| regulate | 134.3 | 3 | 403 |
+| iq | 110.6 (tt) | 1 | 111 |
+| ctrl_count | 88.5 | 3 | 266 |
+| loop | 57.6 | 6 | 346 |
+
+These add up to about 91 CPU-minutes, or about 12 minutes on 8 cores, before biasstart and
+the fault's reruns of it, so the whole check fits its 25 minutes. iq was timed at tt.
+ripple, loadstep and regulate run at reltol 1e-4 (see doc/convergence.md), which roughly
+doubles their time.
+
+`make demo` took 29 s of wall time on one core (28 s of CPU), the logic as XSPICE gates.
 
 ## Layout of the project
 

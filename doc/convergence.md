@@ -1,0 +1,132 @@
+# Convergence and settling of the chopped benches
+
+Every figure here is from the schematic. The row benches run the logic as XSPICE gates with
+`set xtrtol=7`. error, error_held, dropout and startup run at ngspice's default tolerances
+with a 200 ns maximum step, and ripple, loadstep and regulate at reltol 1e-4 with a 100 ns
+step. We check each bench once at tt and at ss_cold against two tighter runs: reltol ten
+times tighter, and separately a halved maximum step. A bench counts as converged when each
+of the two moves every figure by less than a tenth of its margin to the limit. Benches with
+mismatch rows use their first two samples, and error_held, which has no limit, is held to a
+tenth of output_error's 6 mV.
+
+The tighter runs use two small configurations that include signoff/aurel.toml and change one
+setting each. signoff/converge/reltol.toml adds `reltol=1e-4` to every deck and sets the
+variable tightreltol, which takes the decks that set 1e-4 themselves to 1e-5.
+signoff/converge/halfstep.toml sets the variable halfstep, which every row deck reads to
+halve its maximum step, and signoff/converge/both.toml does both, which we used to choose
+the settings. The commands, for each bench and corner (the second round wrote to
+/tmp/bench/conv2):
+
+```
+signoff sim signoff/aurel.toml BENCH --corner CORNER -j 2 --out /tmp/bench/conv/base/BENCH_CORNER
+signoff sim signoff/converge/reltol.toml BENCH --corner CORNER -j 2 --out /tmp/bench/conv/reltol/BENCH_CORNER
+signoff sim signoff/converge/halfstep.toml BENCH --corner CORNER -j 2 --out /tmp/bench/conv/halfstep/BENCH_CORNER
+```
+
+with `--samples 2 --at vdd=1.45` added for error and error_held and `--samples 2` for ripple.
+
+## Settling
+
+Every settled bench starts from the regulator off (bench/started.inc, see
+doc/failures/ldo-false-operating-point.md) and enables it at 1 us. The loop's time constant at
+ss_cold is about 8 us in normal and 30 us in eco, so levels are read five time constants or
+more after the last disturbance.
+
+| Bench | Range | Last disturbance | Read window |
+|---|---|---|---|
+| error, error_held | normal | load ramp ends at 85 us | 130 to 170 us |
+| dropout | normal | 3 mA ramp ends at 85 us | 260 to 300 us |
+| loadstep | normal | 0.1 mA ramp ends at 85 us | 130 to 160 us before the step |
+| ripple | eco | boost ends at 136 us | 300 to 330 us |
+| startup | eco | boost ends at 145 us | final level 320 to 360 us |
+| regulate | eco, then normal | each 10 us load edge | last 20 us of each level, 150 us (eco) or 50 us (normal) after the edge |
+
+error, error_held and dropout also print settle_drift_mv, the change of the level between the
+two halves of the window. It stayed within 0.25 mV in every run at tt and ss_cold once the
+dropout window had moved.
+
+## Results
+
+The first round ran every bench at ngspice's default reltol (1e-3). error, error_held,
+dropout and startup passed. ripple, loadstep and regulate did not, so they now set reltol to
+1e-4 in their control blocks (regulate also takes a 100 ns step), and the second round checks
+those settings. For a deck that already sets 1e-4, signoff/converge/reltol.toml also sets the
+variable tightreltol, which takes that deck to 1e-5.
+
+First round, every deck at the default reltol:
+
+| Bench | Corner | Figure | reltol | As set | reltol tighter | Half step | Tenth of margin | Converged |
+|---|---|---|---|---|---|---|---|---|
+| error | tt | error_mv sample 1 | 1e-3 | 0.204 | 0.203 (-0.001) | 0.222 (+0.018) | 0.58 | yes |
+| error | tt | error_mv sample 2 | 1e-3 | -0.993 | -0.924 (+0.069) | -1.012 (-0.019) | 0.501 | yes |
+| error | ss_cold | error_mv sample 1 | 1e-3 | -0.309 | -0.256 (+0.053) | -0.31 (-0.001) | 0.569 | yes |
+| error | ss_cold | error_mv sample 2 | 1e-3 | -2.497 | -2.478 (+0.019) | -2.493 (+0.004) | 0.35 | yes |
+| error_held | tt | error_mv sample 1 | 1e-3 | -19.67 | -19.67 (+0) | -19.67 (+0) | 0.6 | yes |
+| error_held | tt | error_mv sample 2 | 1e-3 | 6.536 | 6.536 (+0) | 6.536 (+0) | 0.6 | yes |
+| error_held | ss_cold | error_mv sample 1 | 1e-3 | -21.13 | -21.13 (+0) | -21.13 (+0) | 0.6 | yes |
+| error_held | ss_cold | error_mv sample 2 | 1e-3 | 5.571 | 5.57 (-0.001) | 5.57 (-0.001) | 0.6 | yes |
+| ripple | tt | ripple_mv sample 1 | 1e-3 | 8.551 | 8.142 (-0.409) | 8.557 (+0.006) | 0.645 | yes |
+| ripple | tt | ripple_mv sample 2 | 1e-3 | 6.306 | 6.448 (+0.142) | 5.962 (-0.344) | 0.869 | yes |
+| ripple | ss_cold | ripple_mv sample 1 | 1e-3 | 10.43 | 8.175 (-2.26) | 6.578 (-3.85) | 0.457 | no |
+| ripple | ss_cold | ripple_mv sample 2 | 1e-3 | 7.863 | 7.728 (-0.135) | 9.146 (+1.28) | 0.714 | no |
+| dropout | tt | vout_v | 1e-3 | 1.2 | 1.2 (+3e-05) | 1.2 (+0) | 0.00115 | yes |
+| dropout | ss_cold | vout_v | 1e-3 | 1.199 | 1.199 (+1e-05) | 1.199 (+0) | 0.0011 | yes |
+| loadstep | tt | undershoot_mv | 1e-3 | 121.6 | 121 (-0.592) | 121.4 (-0.206) | 5.84 | yes |
+| loadstep | ss_cold | undershoot_mv | 1e-3 | 152.6 | 156.6 (+4.05) | 152.3 (-0.298) | 2.74 | no |
+| startup | tt | overshoot_mv | 1e-3 | 16.38 | 16.53 (+0.145) | 16.4 (+0.013) | 4.36 | yes |
+| startup | tt | startup_us | 1e-3 | 41.11 | 41.02 (-0.0932) | 41.11 (+0.0035) | 15.9 | yes |
+| startup | ss_cold | overshoot_mv | 1e-3 | 7.292 | 7.4 (+0.108) | 7.288 (-0.004) | 5.27 | yes |
+| startup | ss_cold | startup_us | 1e-3 | 58.11 | 57.98 (-0.125) | 58.08 (-0.0235) | 14.2 | yes |
+| regulate | tt | error_mv | 1e-3 | 0.461 | 0.469 (+0.008) | 0.462 (+0.001) | 0.554 | yes |
+| regulate | tt | release_peak_mv | 1e-3 | 153.7 | 162.9 (+9.22) | 160.9 (+7.21) | 2.63 | no |
+| regulate | tt | worst_mv | 1e-3 | 0.818 | 0.82 (+0.002) | 0.815 (-0.003) | 1.12 | yes |
+| regulate | ss_cold | error_mv | 1e-3 | -0.686 | -0.673 (+0.013) | -0.69 (-0.004) | 0.531 | yes |
+| regulate | ss_cold | release_peak_mv | 1e-3 | 120.7 | 118.3 (-2.42) | 111.2 (-9.5) | 5.93 | no |
+| regulate | ss_cold | worst_mv | 1e-3 | 1.05 | 1.036 (-0.014) | 1.049 (-0.001) | 1.09 | yes |
+
+ripple at ss_cold shows the false jumps: in sample 1 one clock edge (320 us) put a 7 mV spike
+on VOUT where the other edges gave 3 mV, so the peak-to-peak read 10.4 mV. At reltol 1e-4 it
+read 8.18 mV, and 8.18 mV again at 1e-4 with half the step.
+
+Second round, ripple, loadstep and regulate at their new settings:
+
+| Bench | Corner | Figure | reltol | As set | reltol tighter | Half step | Tenth of margin | Converged |
+|---|---|---|---|---|---|---|---|---|
+| ripple | tt | ripple_mv sample 1 | 1e-4 | 8.142 | 8.158 (+0.016) | 8.127 (-0.015) | 0.686 | yes |
+| ripple | tt | ripple_mv sample 2 | 1e-4 | 6.448 | 6.43 (-0.018) | 6.451 (+0.003) | 0.855 | yes |
+| ripple | ss_cold | ripple_mv sample 1 | 1e-4 | 8.175 | 8.164 (-0.011) | 8.18 (+0.005) | 0.682 | yes |
+| ripple | ss_cold | ripple_mv sample 2 | 1e-4 | 7.728 | 7.817 (+0.089) | 7.749 (+0.021) | 0.727 | yes |
+| loadstep | tt | undershoot_mv | 1e-4 | 121 | 121.4 (+0.32) | 121.1 (+0.029) | 5.9 | yes |
+| loadstep | ss_cold | undershoot_mv | 1e-4 | 156.6 | 157.3 (+0.636) | 157.4 (+0.812) | 2.34 | yes |
+| regulate | tt | error_mv | 1e-4 | 0.469 | 0.468 (-0.001) | 0.468 (-0.001) | 0.553 | yes |
+| regulate | tt | release_peak_mv | 1e-4 | 169.6 | 169.7 (+0.104) | 159.6 (-9.99) | 1.04 | no |
+| regulate | tt | worst_mv | 1e-4 | 0.82 | 0.821 (+0.001) | 0.821 (+0.001) | 1.12 | yes |
+| regulate | ss_cold | error_mv | 1e-4 | -0.673 | -0.671 (+0.002) | -0.674 (-0.001) | 0.533 | yes |
+| regulate | ss_cold | release_peak_mv | 1e-4 | 119.2 | 120.7 (+1.5) | 118.9 (-0.321) | 6.08 | yes |
+| regulate | ss_cold | worst_mv | 1e-4 | 1.037 | 1.035 (-0.002) | 1.036 (-0.001) | 1.1 | yes |
+
+ripple, loadstep and regulate's level figures are converged at these settings. regulate's
+release peak at tt is not. The peak comes from the normal release (3 mA to 0.1 mA, 1240 to
+1250 us): as the load ramp ends, VOUT, X and G oscillate at about 3 MHz for 1.5 us, VOUT
+swinging between about +160 and -110 mV around its level, and then settle within 10 us.
+The largest swing of that burst depends on where the time points fall, so the peak reads
+169.6 mV at 100 ns, 169.7 mV at reltol 1e-5 and 159.6 mV at 50 ns. A rerun of the same deck
+that saved aurel_drv's trigger nodes shows the release clamp firing and letting go about
+six times in that 1.5 us. Its trigger t swings between 0 and 1.8 V, and G follows it
+between 1.05 V and VIN, so VOUT falls as low as 133 mV under its level. Before the release
+the clamp stays quiet (u above 1.70 V). The chattering clamp, not the numerics, is what needs
+fixing, and until it is gone release_peak carries about 10 mV of numerical spread at tt.
+
+## What the read windows changed
+
+Three figures of the first cut were read before the loop had settled.
+
+- regulate read each eco level 50 us after its edge, under two time constants at ss_cold.
+  With 150 us the worst level error at ss_cold is 1.05 mV (eco 200 uA reads -0.76 mV), where
+  the first cut printed 18.9 mV. At tt a normal level read 60 us after the change from eco to
+  normal gave -14.1 mV with 92 mV peak-to-peak, and 0.82 mV once read 160 us after it. The
+  range change has its own row, so regulate now reads normal's first level 160 us after it.
+- dropout at ss_cold and 1.45 V read 1.1933 V over 130 to 170 us, still rising by 10 mV
+  between the window's halves, because the amplifier works near the top of its swing there.
+  The window now starts 175 us after the 3 mA step.
+- error_held gets the same window as error, 45 us after the load ramp.
