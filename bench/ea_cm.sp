@@ -49,7 +49,10 @@ XCC cmp vout sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 Cw_cmp cmp 0 15f
 Iprobe 0 cmp dc 0 ac 1
 
-XEA vin_ea 0 en vref fb x cmp p1 p1b p2 p2b vbp vcp vcn vbn aurel_ea
+* eco legs
+Vstrong strong 0 0
+
+XEA vin_ea 0 en vref fb x cmp p1 p1b p2 p2b vbp vcp vcn vbn strong aurel_ea
 
 .control
 set num_threads=1

@@ -31,7 +31,10 @@ XRX cx_mid 0 0 sky130_fd_pr__res_high_po w=1 l=100
 Vout vout 0 0
 XCC cmp vout sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 
-XEA vin_ea 0 en vref fb x cmp p1 p1b p2 p2b vbp vcp vcn vbn aurel_ea
+* eco legs
+Vstrong strong 0 0
+
+XEA vin_ea 0 en vref fb x cmp p1 p1b p2 p2b vbp vcp vcn vbn strong aurel_ea
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ Xbias VIN VSS EN RANGE boost vbp vcp vcn vbn normal strong bias_ok aurel_bias
 Xclk VIN VSS CLK bias_ok p1 p1b p2 p2b aurel_clk
 
 * error amplifier
-Xea VIN VSS bias_ok VREF FB X CMP p1 p1b p2 p2b vbp vcp vcn vbn aurel_ea
+Xea VIN VSS bias_ok VREF FB X CMP p1 p1b p2 p2b vbp vcp vcn vbn strong aurel_ea
 
 * driver and pass device
 * G stays at VIN and the driver stays open until bias_ok, so VOUT is never charged with the loop out of control.
