@@ -12,21 +12,22 @@ Ren en_src en 1k
 XCLK vin_clk 0 clk en p1 p1b p2 p2b aurel_clk
 
 * chopper switch gates at their working levels
+* CH1 on p1 and p2, CH2 on p2b and p1b, CH3 on p2 and p1
 Vgate_in gate_in 0 0.6
 Vfold fold 0 0.18
 Vmirror mirror 0 {vdd-0.18}
 XL1A gate_in p1 gate_in 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL1B gate_in p1 gate_in 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL1C fold p1 fold 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL1D fold p1 fold 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL1C fold p2b fold 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL1D fold p2b fold 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL2A gate_in p2 gate_in 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL2B gate_in p2 gate_in 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL2C fold p2 fold 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL2D fold p2 fold 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL1E mirror p1b mirror vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL1F mirror p1b mirror vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL2E mirror p2b mirror vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL2F mirror p2b mirror vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL2C fold p1b fold 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL2D fold p1b fold 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL1E mirror p2 mirror vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL1F mirror p2 mirror vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL2E mirror p1 mirror vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL2F mirror p1 mirror vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_p1 p1 0 5f
 Cw_p2 p2 0 8f
 Cw_p1b p1b 0 3f
@@ -55,12 +56,13 @@ meas tran t_p1b_fall when v(p1b)=$half fall=1 from=26u
 meas tran t_p2b_rise when v(p2b)=$half rise=1 from=26u
 let gap_rise_ns = (t_p2_rise - t_p1_fall)*1e9
 let gap_fall_ns = (t_p1_rise - t_p2_fall)*1e9
-let gapb_rise_ns = (t_p2b_fall - t_p1b_rise)*1e9
-let gapb_fall_ns = (t_p1b_fall - t_p2b_rise)*1e9
+* CH2 and CH3 overlap: both of their phases conduct while p1b and p2b are both high
+let ch2_rise_ns = (t_p2b_fall - t_p1b_rise)*1e9
+let ch2_fall_ns = (t_p1b_fall - t_p2b_rise)*1e9
 echo "clk_nonoverlap_rise_ns = $&gap_rise_ns"
 echo "clk_nonoverlap_fall_ns = $&gap_fall_ns"
-echo "clk_nonoverlap_b_rise_ns = $&gapb_rise_ns"
-echo "clk_nonoverlap_b_fall_ns = $&gapb_fall_ns"
+echo "clk_ch2_overlap_rise_ns = $&ch2_rise_ns"
+echo "clk_ch2_overlap_fall_ns = $&ch2_fall_ns"
 
 * delay from CLK to the first moving output
 meas tran t_clk_rise when v(clk)=$half rise=1 from=21u

@@ -59,6 +59,9 @@ XRDL52 dls5_1 dls5_2 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 XRDL53 dls5_2 dls5_3 VSS sky130_fd_pr__res_high_po w=0.35 l=210
 XRDL54 dls5_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=210
 XDW5 vbn_l strong dl5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Both local lines carry one unit of current and many gates. Their capacitors hold them while
+* an overload swings the folding nodes below ground.
+XCBN vbn_l VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF
 XDOFF vbn_l enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * folding sinks, five legs a side, legs 2 to 5 only while strong
@@ -115,6 +118,7 @@ XRP3 rps2 rps3 VSS sky130_fd_pr__res_high_po w=0.35 l=920
 XRP4 rps3 rps4 VSS sky130_fd_pr__res_high_po w=0.35 l=920
 XRP5 rps4 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=920
 XRPSW rps1 strong_b VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few kOhm against 4.5 MOhm, a fifth in normal
+XCCP vcp_l VIN sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ about 1 pF, on VIN so the gate follows the supply
 XRPOFF vcp_l EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PMOS cascodes
@@ -131,35 +135,43 @@ XS3D mir_b p1 pcas_d VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * mirror, five legs a side, legs 2 to 5 only while strong
 * Low-Vt so that mgate stays well above CMP at ss_cold and 1.45 V.
-XMMA1 mir_a mgate msa1 VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.3 uA a leg in weak inversion
+XMMA1 mir_a mgate msa1 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.3 uA a leg in weak inversion
 XRMA1 msa1 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280  $ 270k, about 75 mV
-XMMA2 mda2 mgate msa2 VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMMA2 mda2 mgate msa2 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMA2 msa2 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XWMA2 mir_a strong_b mda2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMA3 mda3 mgate msa3 VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMMA3 mda3 mgate msa3 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMA3 msa3 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XWMA3 mir_a strong_b mda3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMA4 mda4 mgate msa4 VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMMA4 mda4 mgate msa4 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMA4 msa4 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XWMA4 mir_a strong_b mda4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMA5 mda5 mgate msa5 VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMMA5 mda5 mgate msa5 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMA5 msa5 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XWMA5 mir_a strong_b mda5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMB1 mir_b mgate msb1 VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMMB1 mir_b mgate msb1 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMB1 msb1 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
-XMMB2 mdb2 mgate msb2 VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMMB2 mdb2 mgate msb2 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMB2 msb2 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XWMB2 mir_b strong_b mdb2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMB3 mdb3 mgate msb3 VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMMB3 mdb3 mgate msb3 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMB3 msb3 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XWMB3 mir_b strong_b mdb3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMB4 mdb4 mgate msb4 VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMMB4 mdb4 mgate msb4 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMB4 msb4 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XWMB4 mir_b strong_b mdb4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMB5 mdb5 mgate msb5 VIN sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMMB5 mdb5 mgate msb5 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMB5 msb5 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XWMB5 mir_b strong_b mdb5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+
+* overload boost
+* When VOUT collapses, Cc pulls CMP below ground and the degenerated mirror cannot carry that
+* current to X, so X fell and the regulator lost VOUT. XOB1 conducts only with CMP below about
+* -0.3 V, and the PMOS pair then lifts X directly. It is off in regulation (Vgs = -CMP).
+XOB1 boost_d VSS CMP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOB2 boost_d boost_d VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOB3 X boost_d VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four times the sensed current
 
 * X park while EN is low
 * The limiter is long because with EN low there is no bias to mirror from.
