@@ -29,7 +29,9 @@ XBN1 b_int sel_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 p
 XBN2 b_int a_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * delay, phase A side
-* Long channels set the dead time, so it follows process like a gate delay.
+* Long channels set the dead time, so it follows process like a gate delay. Only CH1 needs it.
+* CH2 and CH3 overlap for all of it and the cascodes see a disturbance for as long, so it is
+* kept to 2.6 to 7.6 ns.
 XADP1 a_mid a_int VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage
 XADN1 a_mid a_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XADP2 a_late a_mid VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ slow stage

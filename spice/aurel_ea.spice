@@ -138,41 +138,41 @@ XS3D mir_b p1 pcas_d VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * The legs are small and their resistors bypassed because mgate's pole sits inside the local
 * loop: ten w=6 l=4 legs on degenerated gm left 34 deg at the CMP break (loop, tt). Offset
 * is a DC matter, so the resistors still do their work below the loop's crossover.
-XMMA1 mir_a mgate msa1 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 0.3 uA a leg in weak inversion
+XMMA1 mir_a mgate msa1 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.3 uA a leg in weak inversion
 XRMA1 msa1 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280  $ 270k, about 80 mV at tt
 XCMA1 msa1 VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, the resistor is bypassed above 1.2 MHz
-XMMA2 mda2 mgate msa2 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMMA2 mda2 mgate msa2 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMA2 msa2 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XCMA2 msa2 VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XWMA2 mir_a strong_b mda2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMA3 mda3 mgate msa3 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMMA3 mda3 mgate msa3 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMA3 msa3 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XCMA3 msa3 VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XWMA3 mir_a strong_b mda3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMA4 mda4 mgate msa4 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMMA4 mda4 mgate msa4 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMA4 msa4 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XCMA4 msa4 VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XWMA4 mir_a strong_b mda4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMA5 mda5 mgate msa5 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMMA5 mda5 mgate msa5 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMA5 msa5 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XCMA5 msa5 VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XWMA5 mir_a strong_b mda5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMB1 mir_b mgate msb1 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMMB1 mir_b mgate msb1 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMB1 msb1 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XCMB1 msb1 VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XMMB2 mdb2 mgate msb2 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMMB2 mdb2 mgate msb2 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMB2 msb2 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XCMB2 msb2 VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XWMB2 mir_b strong_b mdb2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMB3 mdb3 mgate msb3 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMMB3 mdb3 mgate msb3 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMB3 msb3 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XCMB3 msb3 VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XWMB3 mir_b strong_b mdb3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMB4 mdb4 mgate msb4 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMMB4 mdb4 mgate msb4 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMB4 msb4 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XCMB4 msb4 VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XWMB4 mir_b strong_b mdb4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMMB5 mdb5 mgate msb5 VIN sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMMB5 mdb5 mgate msb5 VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRMB5 msb5 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=280
 XCMB5 msb5 VIN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XWMB5 mir_b strong_b mdb5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

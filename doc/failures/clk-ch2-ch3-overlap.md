@@ -12,7 +12,8 @@ During the overlap the two PMOS cascode sources are tied, and at ff_hot they sit
 0.4 V there), so for the whole dead time the X-side cascode carried extra current into X.
 
 The dead time was 21 to 49 ns over corners, far more than CH1 needs to break before make. The
-delay stages went from l=7.5 to l=3, which gives 4.8 ns at ff_hot and 13 ns at ss_cold
-(clk_tran, with the new switch loads). ripple_normal now reads 1.6 mV at tt, 2.3 mV at ss_cold
-and 10.0 mV at ff_hot. A longer mirror (w=2 l=12) also cured ff_hot by lowering mgate, but it
-raised loadstep's undershoot at ss_cold from 168 mV to 275 mV, so the mirror stays at w=6 l=4.
+delay stages went from l=7.5 to l=3 and then to l=2, which gives 2.6 ns at ff_hot and 7.6 ns at
+ss_cold (clk_tran, with the new switch loads). With the final amplifier (see ea-mgate-pole.md)
+ripple_normal reads 2.3 mV at tt, 1.8 mV at ss_cold and 10.1 mV at ff_hot; at l=3 ff_hot read
+15.4 mV. A longer mirror (w=2 l=12) also cured ff_hot by lowering mgate, but it raised
+loadstep's undershoot at ss_cold from 168 mV to 275 mV, so the mirror was not lengthened.
