@@ -13,6 +13,10 @@ the drop is the same in both ranges. The string's drop is the mirror's headroom,
 ss_cold and 1.45 V (0.06 V across the leg resistor, 0.18 V Vsd). The mirror legs are
 degenerated too (see ea-held-offset.md), which raises their output resistance further.
 
-After the fix, `signoff sim signoff/aurel.toml error --corner ss_cold --at vdd=1.45 --samples 10`
-read 2.1 mV |mean| + 3 sigma (sigma 0.69 mV, schematic). The 30-sample figures at every corner
-are in signoff/pending or, once met, in the README table.
+With the final amplifier, `signoff sim signoff/aurel.toml error --samples 10` (schematic)
+reads |mean| + 3 sigma of 2.3 mV (tt, 1.45 V), 2.3 mV (tt, 1.95 V, nine samples), 3.0 mV
+(ss_cold, 1.45 V), 2.8 mV (ss_cold, 1.95 V), 2.7 mV (ff_hot, 1.45 V) and 3.0 mV (ff_hot,
+1.95 V). Sigma is 0.6 to 0.8 mV everywhere. Sample 1 at tt and 1.95 V is left out of that figure
+only: its operating point put FB at 541 V (the res_xhigh_po false operating point) and the run
+settled with VOUT at 1.80 V, so the row itself reads 631 mV until the benches start from a
+defined state.
