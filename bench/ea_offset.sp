@@ -1,0 +1,41 @@
+* AUREL amplifier alone in a unity loop: residual input offset, chopper running, normal range
+* X drives FB through 250 kOhm, the divider's source impedance, and the amplifier runs from
+* the real bias and clocks. The offset is FB - VREF averaged over whole chopping periods.
+.include spice/aurel_bias.spice
+.include spice/aurel_clk.spice
+.include bench/sources.inc
+
+VIN vin 0 {vdd}
+VREFSRC vref_src 0 0.6
+VCLK clk_src 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
+VEN en_src 0 {vdd}
+VRANGE range_src 0 {vdd}
+
+Xbias vin 0 en range 0 vref vbp vcp vcn vbn normal strong bias_ok aurel_bias
+Xclk vin 0 clk bias_ok p1 p1b p2 p2b aurel_clk
+Xea vin 0 bias_ok vref fb x cmp p1 p1b p2 p2b vbp vcp vcn vbn strong aurel_ea
+
+* unity loop and the regulator's loads on X and CMP
+RFB x fb 250k
+CFB fb 0 15f
+XDRV nd x 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+VND nd 0 0.6
+CX x m 20p
+RX m 0 9k
+CCMP cmp 0 14.5p
+
+.nodeset v(x)=0.6 v(fb)=0.6
+
+.control
+set num_threads=1
+save v(fb) v(vref) v(x)
+tran 20n 160u 0 100n
+let diff = v(fb) - v(vref)
+meas tran offset avg diff from=100u to=160u
+meas tran early avg diff from=40u to=100u
+let offset_mv = offset*1000
+let drift_uv = (offset - early)*1e6
+echo "offset_mv = $&offset_mv"
+echo "drift_uv = $&drift_uv"
+.endc
+.end
