@@ -1,6 +1,6 @@
 * aurel_bias: PTAT beta-multiplier reference, start-up, bias lines, range switch
 
-.subckt aurel_bias VIN VSS EN RANGE boost vbp vcp vcn vbn normal strong bias_ok
+.subckt aurel_bias VIN VSS EN RANGE boost VREF vbp vcp vcn vbn normal strong bias_ok
 
 * enable buffer
 Xen1n en_b EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -9,8 +9,10 @@ Xen2n en_i en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.121
 Xen2p en_i en_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * core PMOS mirror
-Xm3 vn vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit PMOS, Iu at 1x
-Xm4 vp vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit PMOS, diode
+* Low Vt on every vp mirror, so the core keeps its current down to about 1.0 V and the supply
+* monitor, which takes its load from vp, reads correctly below its threshold.
+Xm3 vn vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit PMOS, Iu at 1x
+Xm4 vp vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit PMOS, diode
 
 * core NMOS pair, K = 8
 Xm1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W/L 2 keeps 100 nA in weak inversion
@@ -30,12 +32,19 @@ Xoffp vp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 
 Xoffn vn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * run detector
-* det rests at VIN while EN is low, and Cdet drags it up with a slow supply ramp, so the
-* injector fires in both cases with no standing current. Xdet pulls det low once the core runs.
+* A strong-inversion pull-up against two core units: det stays high whenever the core
+* carries less than half the pull-up current, whatever EN and VIN did before.
 Xdeton det en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcdet det VIN sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ about 130 fF, four times the rest of det
-Xlk det VIN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off-state leak, offsets Xdet leakage when hot
-Xdet det vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one core unit
+Xpu1 pu1 en_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ eight in series: 20 nA at ss_cold, 100 nA at ff_hot
+Xpu2 pu2 en_b pu1 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpu3 pu3 en_b pu2 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpu4 pu4 en_b pu3 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpu5 pu5 en_b pu4 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpu6 pu6 en_b pu5 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpu7 pu7 en_b pu6 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpu8 det en_b pu7 VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdeta det vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one core unit
+Xdetb det vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up injector, on only while det is high
 Xms vp det ms VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, a few uA at most
@@ -49,12 +58,65 @@ Xok1pb ok1 en_b ok1p VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.24
 Xok2n ok2 ok1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xok2p ok2 ok1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* supply monitor
+* The VIN divider is compared with Vgs plus eight PTAT units, which stays within 50 mV from
+* ss_cold to ff_hot, so VIN passes at about 1.30 V rising and falls back 40 mV lower.
+Xdvs dtop en_b VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ divider off while EN is low
+Xrdh dtop dh VSS sky130_fd_pr__res_high_po w=0.35 l=156  $ 0.4 unit, shorted while VIN is good
+Xdhs dh vlow dtop VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrdt1 dh dt1 VSS sky130_fd_pr__res_high_po w=0.35 l=780  $ 2 units each, 7.8 in all
+Xrdt2 dt1 dt2 VSS sky130_fd_pr__res_high_po w=0.35 l=780
+Xrdt3 dt2 dt3 VSS sky130_fd_pr__res_high_po w=0.35 l=780
+Xrdt4 dt3 tap VSS sky130_fd_pr__res_high_po w=0.35 l=702  $ 1.8 units, sets 1.30 V
+Xrdb1 tap db1 VSS sky130_fd_pr__res_high_po w=0.35 l=780  $ 16 units below the tap
+Xrdb2 db1 db2 VSS sky130_fd_pr__res_high_po w=0.35 l=780
+Xrdb3 db2 db3 VSS sky130_fd_pr__res_high_po w=0.35 l=780
+Xrdb4 db3 db4 VSS sky130_fd_pr__res_high_po w=0.35 l=780
+Xrdb5 db4 db5 VSS sky130_fd_pr__res_high_po w=0.35 l=780
+Xrdb6 db5 db6 VSS sky130_fd_pr__res_high_po w=0.35 l=780
+Xrdb7 db6 db7 VSS sky130_fd_pr__res_high_po w=0.35 l=780
+Xrdb8 db7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=780
+Xvc vm tap vms VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ core unit geometry
+Xrvs1 vms vr1 VSS sky130_fd_pr__res_high_po w=0.35 l=780  $ eight units of PTAT drop, 0.34 V
+Xrvs2 vr1 vr2 VSS sky130_fd_pr__res_high_po w=0.35 l=780
+Xrvs3 vr2 vr3 VSS sky130_fd_pr__res_high_po w=0.35 l=780
+Xrvs4 vr3 vsw VSS sky130_fd_pr__res_high_po w=0.35 l=780
+* Both comparators are held at fail while the core is off, since their loads come from it.
+Xvsw vsw ok1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xvl vm vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit from the core, not range-switched
+Xvoff vm ok1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xvi1n vhi vm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, vm moves slowly on a ramp
+Xvi1p vhi vm VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xvi2n vlow vhi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xvi2p vlow vhi VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* reference monitor, low while VREF is below about 0.5 V
+Xrc rm VREF rms VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low Vt, so the level stays below 0.55 V at ss_cold
+Xrrs rms rsw VSS sky130_fd_pr__res_high_po w=0.35 l=780  $ two units of PTAT drop
+Xrsw rsw ok1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrl rm vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit from the core, not range-switched
+Xroff rm ok1 VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrfi1n rhi rm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrfi1p rhi rm VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrfi2n rlow rhi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrfi2p rlow rhi VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* core running, VIN and VREF good
+Xga1 ga1 ok2 VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xga2 ga2 vlow ga1 VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xga3 okg rlow ga2 VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xgb1 okg ok2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgb2 okg vlow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgb3 okg rlow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgin okg_b okg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xgip okg_b okg VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * bias_ok waits about 5 us for the bias lines: they overshoot as the core starts (vcn
 * briefly at the supply), and the amplifier and driver must not wake into that.
 * okr rises through one unit source into 0.5 pF and falls at once, so bias_ok still
-* drops with EN.
-Xokrn okr ok2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xokrp okr ok2 okrs VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* drops with EN, VIN or VREF.
+Xokrn okr okg_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xokrp okr okg_b okrs VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xokrs okrs vbp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit source, Iu
 Xcok okr VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ about 0.5 pF
 Xokbn okr_b okr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -93,11 +155,11 @@ Xno3p normal nro_b VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.
 * The legs' gates stay on the core. Switching the gate lines instead dumped their charge
 * into vp and vn at each range change, and at ss_cold that stopped the core.
 * vbn branch
-Xbn1 vbn vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
-Xbn4a bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xbn1, normal only
-Xbn4b bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbn4c bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbn4d bn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn1 vbn vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
+Xbn4a bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xbn1, normal only
+Xbn4b bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn4c bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn4d bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbn4sw vbn strong bn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, a gate
 Xbn4swp vbn strong_b bn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the NMOS half is nearly off at ss_cold
 Xbnd vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit sink
@@ -106,11 +168,11 @@ Xbnoff vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.121
 * vcn branch
 * The replica cascode sits on Rcn, three times the core resistor, so its source rests at three times the
 * core PTAT drop (0.21 V, 0.15 V at ss_cold). In normal the lower four fifths are shorted to keep it at 5 Iu.
-Xcn1 vcn vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
-Xcn4a cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xcn1, normal only
-Xcn4b cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcn4c cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcn4d cn4 vp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn1 vcn vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
+Xcn4a cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xcn1, normal only
+Xcn4b cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn4c cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn4d cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcn4sw vcn strong cn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, a gate
 Xcn4swp vcn strong_b cn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the NMOS half is nearly off at ss_cold
 Xcnd vcn vcn scn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit cascode

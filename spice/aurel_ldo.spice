@@ -2,7 +2,7 @@
 .subckt aurel_ldo VIN VSS VOUT VREF CLK EN RANGE READY
 
 * bias, boost and range scaling
-Xbias VIN VSS EN RANGE boost vbp vcp vcn vbn normal strong bias_ok aurel_bias
+Xbias VIN VSS EN RANGE boost VREF vbp vcp vcn vbn normal strong bias_ok aurel_bias
 
 * chopper clocks
 * The clock driver and the amplifier wait for bias_ok, so nothing moves before the bias runs.
