@@ -16,7 +16,8 @@ RNORMAL normal_src normal 1k
 VX x_src 0 0.5
 RX x_src x 10k
 
-XDRV vin 0 en normal x g vo_drv vbn aurel_drv
+VREFD vref 0 0.6
+XDRV vin 0 en normal x g vo_drv vbn fb vref aurel_drv
 * ammeter on the drv output port: pass current less bleeder
 VAM vo_drv vout 0
 XFB vout fb cmp x normal 0 aurel_fb

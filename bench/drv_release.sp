@@ -16,7 +16,8 @@ RNORMAL normal_src normal 1k
 VEA ea 0 PWL(0 0.6 20u 0.6 20.01u 0.4)
 REA ea x 600k
 
-XDRV vin 0 en normal x g vout vbn aurel_drv
+VREFD vref 0 0.6
+XDRV vin 0 en normal x g vout vbn fb vref aurel_drv
 XFB vout fb cmp x normal 0 aurel_fb
 VCMP cmp 0 0.4
 ILOAD vout 0 PWL(0 200u 20u 200u 30u 0)

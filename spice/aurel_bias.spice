@@ -148,8 +148,11 @@ Xno1pa nrop range_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0
 Xno1pb nro ok2 nrop VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xno2n nro_b nro VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xno2p nro_b nro VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xno3n normal nro_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xno3p normal nro_b VIN VIN sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* normal moves over about a microsecond, because a sharp edge on the Rx switch's gate put
+* 45 mV on X through Cx. l=16, since an nfet at l=20 fails its operating point at ss_cold.
+Xno3n normal nro_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xno3p normal nro_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcno normal VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF
 
 * 4x legs switched at their drains
 * The legs' gates stay on the core. Switching the gate lines instead dumped their charge
@@ -211,6 +214,16 @@ Xrcp4 scp3 scp4 VSS sky130_fd_pr__res_high_po w=0.35 l=500
 Xrcp5 scp4 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=500
 Xcpsw scp1 strong_b VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few kOhm against 500k
 Xcpoff vcp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* line capacitors
+* The idle legs' drains rest at a rail, and switching them in dumped that charge into the
+* lines (vcn 170 mV over its final level at tt), which drove the amplifier's cascodes hard and
+* lifted VOUT through Cc. About 2 pF on each line takes the charge and lets the line move to
+* its new level over about a microsecond.
+Xclbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Xclcn vcn VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Xclbp VIN vbp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Xclcp VIN vcp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * wire estimates
 Cw_vp vp VSS 5f

@@ -1,5 +1,5 @@
 * AUREL driver, pass device, release clamp and bleeder
-.subckt aurel_drv VIN VSS EN normal X G VOUT vbn
+.subckt aurel_drv VIN VSS EN normal X G VOUT vbn FB VREF
 
 * pass device, N = 25 copies of the diode
 * l=0.16, 725 um: 4.5 mA at 0.2 V drop with G at 0.3 V at ss_cold
@@ -87,6 +87,16 @@ XMAIP arm a VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 p
 XMAIN arm a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMUA u arm VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* level qualifier
+* The slope alone cannot tell a release from the recovery after VOUT has collapsed, so u is
+* also held high while FB is below VREF. Low-Vt pair, since its tail sits under 0.6 V.
+XMQT qt vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit sink
+XMQ1 qd FB qt VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ2 above VREF qt VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQD qd qd VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQM above qd VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMUB u above VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * trigger inverter, l=0.5 keeps its load on u small and its crossover current low
 XMIP t u VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN t u VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -107,4 +117,5 @@ XMXD3 xd xd VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 
 Cw_nd nd VSS 5f
 Cw_s s VSS 3f
 Cw_u u VSS 3f
+Cw_above above VSS 2f
 .ends aurel_drv

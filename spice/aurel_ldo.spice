@@ -13,7 +13,7 @@ Xea VIN VSS bias_ok VREF FB X CMP p1 p1b p2 p2b vbp vcp vcn vbn aurel_ea
 
 * driver and pass device
 * G stays at VIN and the driver stays open until bias_ok, so VOUT is never charged with the loop out of control.
-Xdrv VIN VSS bias_ok normal X G VOUT vbn aurel_drv
+Xdrv VIN VSS bias_ok normal X G VOUT vbn FB VREF aurel_drv
 
 * divider and compensation
 Xfb VOUT FB CMP X normal VSS aurel_fb

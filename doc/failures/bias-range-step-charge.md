@@ -1,0 +1,23 @@
+# aurel_bias: a range change kicked VOUT through the cascode lines
+
+With 100 uA and RANGE rising (range_change, tt, 1.8 V, schematic), VOUT rose 132 mV within
+0.2 us and fell 48 mV when RANGE fell again. In the same run vcn jumped from 0.79 V to
+1.04 V against its new level of 0.87 V, vcp fell from 0.59 V to 0.27 V against 0.50 V, and
+CMP rose 157 mV. The four-unit legs are switched at their drains, and while they are out
+their drains rest at a rail (VIN for the PMOS legs of vbn and vcn, VSS for the NMOS legs of
+vbp and vcp). Switching them in dumps that charge into lines that carry only a few tens of
+femtofarads. The NMOS cascodes, whose gate rose 250 mV, then conducted far above their bias
+for a fraction of a microsecond and pushed that charge through Cc into VOUT.
+
+Two attempts that did not hold:
+
+1. Ramping the leg switches and the replica-resistor shorts at Iu over 0.5 pF, so the lines
+   move over a few microseconds. The shorts and the legs then pass through their thresholds
+   at different times, so the replica drop is briefly a fifth or five times too large: vcp
+   fell to 0.34 V and VOUT moved 74 mV up and 112 mV down at tt.
+2. Closing the shorts through a latch only once the legs were fully in. That window left
+   five units in the whole replica resistor, vcn reached 1.7 V and VOUT rose 472 mV.
+
+Fix: the legs and shorts switch at once as before, and each line carries about 2 pF of MIM
+(vbn and vcn to VSS, vbp and vcp to VIN). The dumped charge then moves a line by a few
+millivolts, and the line reaches its new level through its diode in about a microsecond.
