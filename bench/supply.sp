@@ -29,7 +29,12 @@ meas tran vfinal avg v(vout) from=1.3m to=1.4m
 let band = abs(v(vout) - vfinal) - 0.01*vfinal
 let tsettle = 0
 meas tran tsettle when band=0 cross=last
-let rdy = v(ready)/(v(vin) + 1e-3) * (v(vin) gt 0.6)
+* Below about 1 V the logic's outputs are not defined at ss_cold (READY floats with VIN at
+* 0.6 V), so READY counts from VIN = 1.0 V; READY already high there reads as a failure.
+let rdy = v(ready)/(v(vin) + 1e-3) * (v(vin) gt 1.0)
+meas tran t1v0 when v(vin)=1.0 rise=1
+meas tran ready_1v0 find v(ready) at=$&t1v0
+echo "ready_at_1v0_v = $&ready_1v0"
 let tready = 0
 meas tran tready when rdy=0.5 rise=1
 let ramp_margin = (tready - tsettle)*1e6

@@ -111,10 +111,10 @@ Xgb3 okg rlow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 
 Xgin okg_b okg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xgip okg_b okg VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* bias_ok waits about 5 us for the bias lines: they overshoot as the core starts (vcn
-* briefly at the supply), and the amplifier and driver must not wake into that.
-* okr rises through one unit source into 0.5 pF and falls at once, so bias_ok still
-* drops with EN, VIN or VREF.
+* bias_ok waits for the bias lines: they overshoot as the core starts, and the amplifier and
+* driver must not wake into that. okr rises through one unit source on vbp into 0.5 pF, so
+* it also waits for vbp and its line capacitor (23 us at tt and 45 us at ss_cold in eco). It falls
+* at once, so bias_ok still drops with EN, VIN or VREF.
 Xokrn okr okg_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xokrp okr okg_b okrs VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xokrs okrs vbp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit source, Iu
