@@ -6,6 +6,10 @@ VREFSRC vref_src 0 PWL(0 0.6 1 0.6)
 .csparam vddc={vdd}
 .include build/ctrl/ready_state.inc
 .include bench/settled_op.inc
+* VOUT and FB start held at their levels: at ss_cold the operating-point search of the
+* brown-out case otherwise overflows a res_xhigh_po body in the divider. In the ramp case
+* VOUT then falls through the load in a few microseconds while VIN is still near zero.
+.ic v(vout)=1.2 v(xldo.fb)=0.6
 * The logic counts through every case here, so the flops need the tight tolerances.
 .option reltol=1e-4 trtol=1
 

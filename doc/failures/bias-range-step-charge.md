@@ -21,3 +21,14 @@ Two attempts that did not hold:
 Fix: the legs and shorts switch at once as before, and each line carries about 2 pF of MIM
 (vbn and vcn to VSS, vbp and vcp to VIN). The dumped charge then moves a line by a few
 millivolts, and the line reaches its new level through its diode in about a microsecond.
+
+With the capacitors alone, the fall of RANGE at ss_cold still lifted VOUT by 46 mV within
+0.2 us (range_change, ss_cold, 1.45 V): the sharp edge of `normal` on the Rx switch in
+aurel_fb put 45 mV on X through Cx. `normal` now comes from a slow inverter (l=16) with
+about 1 pF on its output, so it moves over about a microsecond, and VOUT stays within 6 mV
+of its level through that edge in the same run.
+
+| Corner | Eco to normal | Normal to eco | Steady clock-edge spikes, eco |
+|---|---|---|---|
+| tt | 18.9 mV | 32.3 mV | 29.2 mV |
+| ff_hot | 24.9 mV | 39.8 mV | 2.2 mV |
