@@ -21,7 +21,10 @@ BLOAD vout 0 I=v(iset)*tanh(max(v(vout), 0)/0.05)
 .control
 set num_threads=1
 save v(vout)
-tran 50n 920u 0 200n
+* Default tolerances with twice this step moved the figures (tt: range 32 against 25 mV,
+* eco overload floor 0.58 against 0.00 V), so the run uses these.
+option reltol=1e-4
+tran 25n 920u 0 100n
 
 * Levels are averaged over whole chopping periods, since VOUT carries spikes at the
 * clock edges in normal range. Recovery ends with the last period outside 1%.

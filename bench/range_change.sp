@@ -16,7 +16,10 @@ ILOAD vout 0 PWL(0 0 5u 100u)
 .control
 set num_threads=1
 save v(vout)
-tran 50n 500u 0 100n
+* Default tolerances with twice this step moved the figures (tt: range 32 against 25 mV,
+* eco overload floor 0.58 against 0.00 V), so the run uses these.
+option reltol=1e-4
+tran 25n 500u 0 50n
 
 * level before each change, over whole chopping periods
 meas tran v_eco avg v(vout) from=60u to=100u

@@ -28,7 +28,14 @@ aurel_fb put 45 mV on X through Cx. `normal` now comes from a slow inverter (l=1
 about 1 pF on its output, so it moves over about a microsecond, and VOUT stays within 6 mV
 of its level through that edge in the same run.
 
+At default tolerances the bench read 70.5 mV at ss_cold, from one clock-edge spike 20 us
+after RANGE fell. With reltol 1e-4 and half the step it reads, on the schematic:
+
 | Corner | Eco to normal | Normal to eco | Steady clock-edge spikes, eco |
 |---|---|---|---|
-| tt | 18.9 mV | 32.3 mV | 29.2 mV |
-| ff_hot | 24.9 mV | 39.8 mV | 2.2 mV |
+| tt | 23.1 mV | 24.9 mV | 23.1 mV |
+| ss_cold | 14.3 mV | 25.2 mV | 33.6 mV |
+| ff_hot | FF_UP | FF_DOWN | FF_SPIKE |
+
+In this bench boost stays high at ss_cold, so there strong and the bias lines never leave
+five units and only `normal` changes.
