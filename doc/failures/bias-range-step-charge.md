@@ -35,7 +35,7 @@ after RANGE fell. With reltol 1e-4 and half the step it reads, on the schematic:
 |---|---|---|---|
 | tt | 23.1 mV | 24.9 mV | 23.1 mV |
 | ss_cold | 14.3 mV | 25.2 mV | 33.6 mV |
-| ff_hot | FF_UP | FF_DOWN | FF_SPIKE |
+| ff_hot | 25.0 mV | 39.9 mV | 2.1 mV |
 
 In this bench boost stays high at ss_cold, so there strong and the bias lines never leave
 five units and only `normal` changes.
