@@ -27,3 +27,8 @@ clamp now waits for FB to pass VREF. At tt and ff_hot VOUT reaches VIN for a few
 microseconds after the 20 mA overload ends: the rise from 1.0 V to VIN takes about 0.1 us,
 faster than the comparator turns, and afterwards the slope is gone. Recovery, not the
 overshoot, is the row.
+
+The qualifier is not finished. In drv_release at tt the eco release now rises 197 mV with
+the clamp and 197 mV with its sense capacitor emptied, so there the clamp no longer acts in
+eco, while in normal it still cuts the rise from 587 to 212 mV. The regulate bench reads
+197 mV for the eco release at ff_hot, against 187 mV before.
