@@ -28,7 +28,8 @@ microseconds after the 20 mA overload ends: the rise from 1.0 V to VIN takes abo
 faster than the comparator turns, and afterwards the slope is gone. Recovery, not the
 overshoot, is the row.
 
-The qualifier is not finished. In drv_release at tt the eco release now rises 197 mV with
-the clamp and 197 mV with its sense capacitor emptied, so there the clamp no longer acts in
-eco, while in normal it still cuts the rise from 587 to 212 mV. The regulate bench reads
-197 mV for the eco release at ff_hot, against 187 mV before.
+The qualifier is not finished. In drv_release at tt the normal release rises 212 mV with it,
+against 41 mV with the slope-only clamp and 587 mV with none, because the clamp now waits for
+the comparator. The eco release rises 197 mV with either clamp and with none, so that bench
+does not exercise the eco clamp. The regulate bench reads 197 mV for the eco release at
+ff_hot, against 187 mV before.
