@@ -2,7 +2,7 @@
 .subckt aurel_ldo VIN VSS VOUT VREF CLK EN RANGE READY
 
 * bias, boost and range scaling
-Xbias VIN VSS EN RANGE boost vbp vcp vcn vbn normal strong bias_ok aurel_bias
+Xbias VIN VSS EN RANGE boost VREF vbp vcp vcn vbn normal strong bias_ok aurel_bias
 
 * chopper clocks
 * The clock driver and the amplifier wait for bias_ok, so nothing moves before the bias runs.
@@ -13,7 +13,7 @@ Xea VIN VSS bias_ok VREF FB X CMP p1 p1b p2 p2b vbp vcp vcn vbn strong aurel_ea
 
 * driver and pass device
 * G stays at VIN and the driver stays open until bias_ok, so VOUT is never charged with the loop out of control.
-Xdrv VIN VSS bias_ok normal X G VOUT vbn aurel_drv
+Xdrv VIN VSS bias_ok normal X G VOUT vbn FB VREF aurel_drv
 
 * divider and compensation
 Xfb VOUT FB CMP X normal VSS aurel_fb
