@@ -1,37 +1,32 @@
 * AUREL recovery after an overload that pulls VOUT to ground, normal and then eco
-.include spice/aurel_ldo.spice
-.include bench/sources.inc
+.include bench/regulator.inc
+.include bench/started.inc
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
-.include build/ctrl/ready_state.inc
-.include bench/settled_op.inc
-* The operating-point search can still leave FB at -3 V, which drags VREF below ground
-* through the input chopper and holds bias_ok low, so VOUT and FB start held at their levels.
-.ic v(vout)=1.2 v(xldo.fb)=0.6
-VCLK clk_src 0 PULSE(0 {vdd} 10u 10n 10n 4.99u 10u)
-VEN en_src 0 {vdd}
-VRANGE range_src 0 PWL(0 {vdd} 380u {vdd} 380.1u 0)
+VCLK clk_src 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
+VRANGE range_src 0 PWL(0 {vdd} 480u {vdd} 480.1u 0)
 * The load is set in amps by v(iset) and fades out below 50 mV, so it pulls VOUT to
 * ground without driving it below.
-* normal, 1 mA, 20 mA from 60 to 80 us; eco from 380 us, 50 uA, 2 mA from 600 to 620 us
-VISET iset 0 PWL(0 0 5u 1m 60u 1m 60.1u 20m 80u 20m 80.1u 1m 380u 1m 390u 50u
-+ 600u 50u 600.1u 2m 620u 2m 620.1u 50u)
+* normal, 1 mA, 20 mA from 160 to 180 us; eco from 480 us, 50 uA, 2 mA from 700 to 720 us
+VISET iset 0 PWL(0 0 80u 0 85u 1m 160u 1m 160.1u 20m 180u 20m 180.1u 1m 480u 1m 490u 50u
++ 700u 50u 700.1u 2m 720u 2m 720.1u 50u)
 BLOAD vout 0 I=v(iset)*tanh(max(v(vout), 0)/0.05)
 
 .control
 set num_threads=1
+set xtrtol=7
 save v(vout)
 * Default tolerances with twice this step moved the figures (tt: range 32 against 25 mV,
 * eco overload floor 0.58 against 0.00 V), so the run uses these.
 option reltol=1e-4
-tran 25n 920u 0 100n
+tran 25n 1020u 0 100n
 
 * Levels are averaged over whole chopping periods, since VOUT carries spikes at the
 * clock edges in normal range. Recovery ends with the last period outside 1%.
 
 * normal
-let tend = 80.1u
-let tlast = 380u
+let tend = 180.1u
+let tlast = 480u
 let tstart = tend - 20u
 let tfin = tlast - 40u
 meas tran floor min v(vout) from=$&tstart to=$&tend
@@ -55,8 +50,8 @@ echo "normal_overshoot_mv = $&over_normal"
 echo "normal_recovery_us = $&rec_normal"
 
 * eco
-let tend = 620.1u
-let tlast = 920u
+let tend = 720.1u
+let tlast = 1020u
 let tstart = tend - 20u
 let tfin = tlast - 40u
 meas tran floor min v(vout) from=$&tstart to=$&tend

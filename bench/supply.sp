@@ -1,6 +1,7 @@
 * AUREL READY against VOUT on a supply ramp, a brown-out and a late reference
 .include spice/aurel_ldo.spice
 .include bench/sources.inc
+XLDO vin 0 vout vref clk en range ready aurel_ldo
 VIN vin 0 PWL(0 0 1m {vdd})
 VREFSRC vref_src 0 PWL(0 0.6 1 0.6)
 .csparam vddc={vdd}
