@@ -4,7 +4,7 @@ PYTHON ?= python3
 # KLayout's Python module for the layout scripts
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/aurel.toml
-LAYOUTS := build/layout/aurel_fb.gds
+LAYOUTS := build/layout/aurel_ea.gds build/layout/aurel_fb.gds
 
 # abc hangs when TERM is unset and TMPDIR is long
 export TMPDIR := /tmp
@@ -21,6 +21,10 @@ build/spice/aurel_ctrl.spice: build/ctrl/aurel_ctrl.v scripts/ctrl_to_spice.py
 
 build/ctrl/ready_state.inc: build/spice/aurel_ctrl.spice scripts/ctrl_state.py
 	$(PYTHON) scripts/ctrl_state.py $< $@
+
+build/layout/aurel_ea.gds: layout/aurel_ea.py layout/rows.py layout/sky130_draw.py spice/aurel_ea.spice
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/aurel_ea.py spice/aurel_ea.spice $@
 
 build/layout/%.gds: layout/%.py layout/sky130_draw.py
 	mkdir -p build/layout
@@ -61,7 +65,7 @@ demo: all deps
 
 # the whole sign-off; the pending list is printed whatever the verdict
 signoff: all
-	status=0; for config in signoff/aurel_fb.toml $(CONFIG); do signoff run $$config || status=$$?; done; \
+	status=0; for config in signoff/aurel_ea.toml signoff/aurel_fb.toml $(CONFIG); do signoff run $$config || status=$$?; done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff

@@ -39,8 +39,8 @@ ROWS = [
     # line and mirror-leg capacitors
     ("cap", "VSS", ["XCBN", "XCCP"] + interleave([f"XCMA{i}" for i in range(1, 6)], [f"XCMB{i}" for i in range(1, 6)])),
     # input pair, ABBA over BAAB in its own well on the common source
-    ("p", "tail", [dummy(PLVT, 2, 1, "tail"), "XMA1", "XMB1", "XMB2", "XMA2", dummy(PLVT, 2, 1, "tail")]),
-    ("p", "tail", [dummy(PLVT, 2, 1, "tail"), "XMB3", "XMA3", "XMA4", "XMB4", dummy(PLVT, 2, 1, "tail")]),
+    ("p", "tail", [dummy(PLVT, 4, 2, "tail"), "XMA1", "XMB1", "XMB2", "XMA2", dummy(PLVT, 4, 2, "tail")]),
+    ("p", "tail", [dummy(PLVT, 4, 2, "tail"), "XMB3", "XMA3", "XMA4", "XMB4", dummy(PLVT, 4, 2, "tail")]),
     ("p", "VIN", ["XMT1", "XMT2", "XFEED", "XRPD", "XMPX", "XMPD", "XMGOFF", "XIP", "XRPSW", "XRPOFF", "XSBP",
                   "XS3A", "XS3C", "XS3D", "XS3B", "XOB2", "XOB3"]),
     # mirror legs interdigitated, with dummies

@@ -16,11 +16,15 @@ XS1D gate_a p2 VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * input pair, wells on the common source
 * Low-Vt because at ss_cold and 1.45 V a standard pair leaves the tail no room.
-* Two halves a side for an ABBA layout.
-XMA1 fold_a gate_a tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion at 0.1 uA
-XMA2 fold_a gate_a tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB1 fold_b gate_b tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB2 fold_b gate_b tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Four quarters a side, drawn ABBA over BAAB.
+XMA1 fold_a gate_a tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ weak inversion at 0.1 uA, w=16 l=2 a side for its mismatch
+XMA2 fold_a gate_a tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA3 fold_a gate_a tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4 fold_a gate_a tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1 fold_b gate_b tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 fold_b gate_b tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3 fold_b gate_b tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4 fold_b gate_b tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * range select, local
 XSBP strong_b strong VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -212,18 +216,4 @@ XMR2 X X replica VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58
 XMR3 X X replica VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMRS replica enb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire estimates
-Cw_gate_a gate_a VSS 3f  $ wire estimate
-Cw_gate_b gate_b VSS 3f  $ wire estimate
-Cw_fold_a fold_a VSS 4f  $ wire estimate
-Cw_fold_b fold_b VSS 4f  $ wire estimate
-Cw_cas_x cas_x VSS 2f  $ wire estimate
-Cw_mgate mgate VSS 3f  $ wire estimate
-Cw_mir_a mir_a VSS 3f  $ wire estimate
-Cw_mir_b mir_b VSS 3f  $ wire estimate
-Cw_pcas_x pcas_x VSS 2f  $ wire estimate
-Cw_pcas_d pcas_d VSS 2f  $ wire estimate
-Cw_tail tail VSS 2f  $ wire estimate
-Cw_vbn_l vbn_l VSS 5f  $ wire estimate
-Cw_vcp_l vcp_l VSS 3f  $ wire estimate
 .ends aurel_ea
