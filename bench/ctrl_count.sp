@@ -5,7 +5,12 @@ RCLK clk_src clk 1k
 VEN en_src 0 PWL(0 0 1u 0 1.1u {vdd})
 REN en_src en 1k
 
-Xbias vin 0 en 0 boost vbp vcp vcn vbn normal strong bias_ok aurel_bias
+* reference on the regulator's pin impedance
+VREFSRC vref_src 0 0.6
+RREF vref_src vref 10k
+CREF vref 0 2p
+
+Xbias vin 0 en 0 boost vref vbp vcp vcn vbn normal strong bias_ok aurel_bias
 Xclk vin 0 clk bias_ok p1 p1b p2 p2b aurel_clk
 Xctrl vin 0 p2 bias_ok boost ready aurel_ctrl
 
