@@ -29,10 +29,10 @@ CCMP cmp 0 14.5p
 .control
 set num_threads=1
 save v(fb) v(vref) v(x)
-tran 20n 100u 0 100n
+tran 20n 200u 0 100n
 let diff = v(fb) - v(vref)
-meas tran offset avg diff from=60u to=100u
-meas tran early avg diff from=20u to=60u
+meas tran offset avg diff from=150u to=200u
+meas tran early avg diff from=100u to=150u
 let offset_mv = offset*1000
 let drift_uv = (offset - early)*1e6
 echo "offset_mv = $&offset_mv"
