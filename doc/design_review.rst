@@ -90,9 +90,9 @@ README's results table, with the run that made them.
        boost ends and READY rises while VIN is still too low to regulate, and a
        brown-out to 1.1 V leaves READY high.
      - READY false
-     - Not built yet: bias_ok should also require VIN high enough to regulate, and a
-       full-regulator ramp and brown-out bench should check VOUT and READY.
-     - pending (supply-ramp-bench)
+     - bias_ok now also requires VIN above about 1.30 V and VREF above about 0.5 V (see
+       R17).
+     - supply bench (supply_ramp_ready, brownout_ready, vref_late_ready)
    * - R11
      - EN released X and G before the bias ran, so the driver, parked near threshold,
        charged VOUT towards VIN with no loop in control.
@@ -100,3 +100,74 @@ README's results table, with the run that made them.
      - The amplifier and the driver are enabled by bias_ok, not by EN. bias_ok waits for
        the bias lines to settle, and X parks just below the driver's no-load level.
      - startup bench (overshoot_mv, a row of the project's own, 60 mV)
+   * - R12
+     - Chopped output error at ss_cold and 1.45 V was 11.4 mV as mean and 3 sigma. The
+       chopper worked; what remained was the PMOS cascodes' mismatch, made large because
+       the mirror sat in triode (Vsd 0.1 V).
+     - blocks output_error
+     - The PMOS cascode gate comes from a replica inside the amplifier, which gives the
+       mirror about 0.27 V of headroom at ss_cold and 1.45 V and follows the corners.
+       See doc/failures/ea-cascode-residual.md.
+     - error bench (output_error) at every corner and supply; ea_offset on the drawn
+       amplifier
+   * - R13
+     - The held offset was about 15 mV sigma at VOUT, because the weak-inversion sinks
+       and mirror carry three to four times the pair's current. Eco ripple is that
+       offset chopped and integrated by the loop.
+     - blocks ripple
+     - Sinks and mirror are five degenerated legs a side, four of them switched in at
+       their drains while strong is high, so the current density is the same in both
+       ranges; the pair is four times larger. See doc/failures/ea-held-offset.md.
+     - ripple bench; error_held (stretch)
+   * - R14
+     - In the dead time every CH2 and CH3 switch was open, the folding nodes fell and X
+       jumped at every clock edge: about 60 mV of spikes on VOUT at 3 mA.
+     - degrades normal-range ripple
+     - CH2 and CH3 run on the complementary phases, so both conduct while CH1 is open,
+       and the dead time is a few nanoseconds. See doc/failures/clk-ch2-ch3-overlap.md.
+     - ripple_normal bench (own row, 15 mV)
+   * - R15
+     - Benches at default tolerances showed false jumps of X at clock edges, and several
+       read levels before the loop had settled.
+     - false failures and false passes
+     - Every chopped bench was run at reltol 1e-4 and with half the step at tt and
+       ss_cold, and read windows start after the slowest time constant.
+     - doc/convergence.md
+   * - R16
+     - Some runs started in a false operating point (VOUT near -3 V or above VIN), and a
+       core that was off with EN and VIN steady stayed off.
+     - blocks output_error and ripple; a dead regulator in the field
+     - The start-up detector is a weak pull-up against two core units that fires whenever
+       the core is off. The settled benches take their operating point with EN low and
+       enable the regulator at 1 us. See doc/failures/bias-startup-dead-core.md and
+       doc/failures/ldo-false-operating-point.md.
+     - biasstart (dead-core case, bias_start); every run of the sign-off gives a value
+   * - R17
+     - bias_ok did not look at VIN or VREF, so READY could rise with VOUT at zero on a
+       supply ramp, a brown-out or a late reference.
+     - READY false
+     - A VIN divider against a Vgs-plus-PTAT level (about 1.29 V rising, 40 mV of
+       hysteresis) and a VREF comparator gate bias_ok. See
+       doc/failures/bias-supply-monitor-headroom.md.
+     - supply bench (supply_ramp_ready, brownout_ready, vref_late_ready)
+   * - R18
+     - A change of RANGE under load dropped VOUT to 0.84 V and rang for 55 us.
+     - blocks use of the range pin under load
+     - Line capacitors on the bias lines and a slow edge on normal, so the idle legs'
+       charge does not kick the cascodes. See doc/failures/bias-range-step-charge.md.
+     - range_change bench (own row, 60 mV)
+   * - R19
+     - The release clamp fired on VOUT's slope alone, so it also fired on the recovery
+       after a collapse and pulled G up again.
+     - a dead regulator in the field
+     - The clamp is held off while FB is below VREF. An overload boost in the amplifier
+       keeps X up when CMP is pulled below ground. See doc/failures/drv-clamp-on-recovery.md
+       and doc/failures/ea-overload-collapse.md.
+     - overload bench (overload_recovery, own row, 200 us)
+   * - R20
+     - Transistor-level flops counted only at tight tolerances, which made CI take about
+       50 minutes, and a miscounting logic could leave boost high in iq.
+     - degrades CI time; risks a wrong iq figure
+     - The row benches run the logic as XSPICE gates typed out from the synthesized
+       netlist; iq and ctrl_count keep the transistor netlist, and iq checks boost low.
+     - ctrl_count bench (ctrl_boost_periods, ctrl_ready_periods); CI time in the README
