@@ -28,44 +28,38 @@ periods after the bias runs, so eco start-up is fast, and raises READY after 24.
 
 ## Results
 
-No layout has been drawn yet, so every figure is from the schematic. Limits are the
-specification's, and rows still open are listed with their reasons in signoff/pending.
-All figures come from one run, the `signoff run signoff/aurel.toml` inside `make check` in a
-clean clone on 2026-12-24 (schematic, every corner, 30 mismatch samples where the row asks).
-A row marked not measured has no bench yet or lost a run; the pending list says which.
+The amplifier (aurel_ea) and the divider with its capacitors (aurel_fb) are drawn by
+layout/aurel_ea.py and layout/aurel_fb.py, and each has its own sign-off in
+signoff/aurel_ea.toml and signoff/aurel_fb.toml on the extracted layout. The regulator's rows
+in signoff/aurel.toml simulate the extracted aurel_fb and the schematic of the other blocks;
+why aurel_ea is not yet extracted there is in signoff/pending. Limits are the
+specification's, and rows still open are listed with their reasons in signoff/pending. The
+Netlist column says whether a figure comes from the schematic or the extracted layout.
 
-| Row | Limit | Worst figure | Status | Source |
-|---|---|---|---|---|
-| Output error, mean and 3 sigma over mismatch, chopper running, normal range, 100 uA, untrimmed | at least -6, at most 6 mV | - | not measured | - |
-| Quiescent current at no load, eco range | at most 6 uA | 2.5372 uA (tt) | met | schematic |
-| Quiescent current at no load, normal range | at most 30 uA | 16.365 uA (tt) | met | schematic |
-| Output at 1.45 V input and 3 mA, normal range | at least 1.188 V | 1.1715 V (ss_cold vdd=1.45) | missed | schematic |
-| Undershoot for a 0.1 to 3 mA load step with 10 us edges, normal range | at most 180 mV | 151.53 mV (ss_cold) | met | schematic |
-| Peak-to-peak ripple at the chopping frequency over mismatch, eco range, 50 uA | at most 15 mV | - | not measured | - |
-| Loop phase margin, chopper held in either phase, 10 to 200 uA, eco range | at least 45 deg | 63.816 deg (ff_hot phase=0) | met | schematic |
-| Loop phase margin, chopper held in either phase, 10 uA to 3 mA, normal range | at least 45 deg | 55.145 deg (ff_hot phase=0) | met | schematic |
-| Start-up from enable to within 1% of the final output, eco range | at most 200 us | 57.983 us (ss_cold) | met | schematic |
-| Model against transistors on each mismatch sample's output error | at most 1.5 mV | - | not measured | - |
-| Output error as output_error, with the chopper held in one phase | no limit mV | - | stretch, not built | - |
-| Output noise, 10 Hz to 100 kHz without the chopping tone, eco range | at most 60 uV | - | stretch, not built | - |
-| Output error at 1 mA, normal range, chopper running | at least -6, at most 6 mV | 0.462 mV (tt) | met | schematic |
-| Worst output error from no load to each range's maximum, both ranges, chopper running | at most 12 mV | 18.857 mV (ss_cold) | missed | schematic |
-| Reference current within 10% of its final value after enable | at most 50 us | 2.0469 us (ss_cold) | met | schematic |
-| Reference current after a 1 ms supply ramp with enable tied high, over its value after an enable step | at least 0.9, at most 1.1  | 1.0001 (ss_cold) | met | schematic |
-| Control logic: self-checking RTL bench against its reference model, failures | at most 0  | - | not measured | - |
-| Control logic: outputs unknown after reset in Icarus | at most 0  | - | not measured | - |
-| Control logic: worst setup slack at the slow and fast libraries with a 5% derate | at least 0 ns | - | not measured | - |
-| Control logic: worst hold slack at the slow and fast libraries with a 5% derate | at least 0 ns | - | not measured | - |
-| Control logic: routing and DRC violations after the flow | at most 0  | - | not measured | - |
-| Peak VOUT rise after a release, eco 200 uA to none, normal 3 mA to 0.1 mA and to none, chopper running | at most 180 mV | 187.4 mV (ff_hot) | missed | schematic |
-| Peak VOUT above its final level during start-up from enable, eco range | at most 60 mV | 28.273 mV (ff_hot) | met | schematic |
+<!-- results: begin -->
+<!-- results: end -->
+
+What chopping buys, held against chopped output error at each corner and supply, is in
+doc/chopping.md. Figures at the corner crossings are in doc/crossings.md, and the
+convergence of every chopped bench in doc/convergence.md.
 
 ![start-up and load step at tt](doc/demo_tt.png)
 
-The plot is written by `make demo` (scripts/demo.py, schematic, tt). It shows two faults that
-no row catches yet and that are on the pending list: the change from eco to normal with the
-load coming on dips VOUT to 0.84 V and rings for about 55 us, and at 3 mA VOUT carries about
-51 mV peak-to-peak of spikes at the chopping edges.
+The plot is written by `make demo` (scripts/demo.py, schematic, tt).
+
+## Layout
+
+| aurel_ea | aurel_fb |
+|---|---|
+| ![aurel_ea](doc/layout_aurel_ea.png) | ![aurel_fb](doc/layout_aurel_fb.png) |
+
+The amplifier is drawn in rows from its schematic. The input pair is four quarters a side,
+ABBA over BAAB with dummies, the chopper switches sit mirror-symmetric about the middle of
+their row, and the sinks and mirror legs are interdigitated with dummies. Every terminal
+rises on metal 1 into a channel above its row, and nets that leave the row climb metal 3
+spines, with grounded shields between each side-a net and its side-b partner. The divider is
+twenty equal res_xhigh_po segments interdigitated with a dummy at each end, inside one guard
+ring with Rx and its switch, below the Cx, Cout and Cc MIM arrays. `make plots` renders both.
 
 ## Pins
 
@@ -95,10 +89,12 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make demo     # the regulator at tt: eco start-up, then a 0.1 to 3 mA step, figures and build/demo/demo.png
-make check    # the project's own tests, then `signoff run signoff/aurel.toml`, then the open items
+make check    # the project's own tests, the three sign-offs (aurel_ea, aurel_fb, aurel), then the open items
 ```
 
-Both install the Python packages in requirements.txt and build the logic's netlists first.
+Both install the Python packages in requirements.txt and build the logic's netlists and the
+layouts first. The layout scripts need KLayout's Python module; make uses $PYTHON_EXE for
+them when it is set.
 
 ## Run times
 
@@ -142,7 +138,8 @@ doubles their time.
 | bench/ | one ngspice deck a row of the specification, and block benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the project's own scripts and measurements, planted faults |
-| doc/ | the design review table and a note on each design failure met |
+| layout/ | the layout scripts of aurel_ea and aurel_fb (klayout.db), run by make into build/layout |
+| doc/ | the design review table, a note on each design failure met, convergence, chopping and crossings tables |
 
 Block benches (bench/ea_*, clk_*, drv_*, fb_*, ctrl_tran) run one at a time with
 `signoff sim bench/blocks.toml BENCH --corner tt`. The sign-off runs only the benches in
