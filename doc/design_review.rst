@@ -171,3 +171,43 @@ README's results table, with the run that made them.
      - The row benches run the logic as XSPICE gates typed out from the synthesized
        netlist; iq and ctrl_count keep the transistor netlist, and iq checks boost low.
      - ctrl_count bench (ctrl_boost_periods, ctrl_ready_periods); CI time in the README
+   * - R21
+     - At 1.45 V and 3 mA at ss and ff at 85 C, X near 0.9 to 0.95 V leaves the X-side PMOS cascode 58 to 100 mV, because the replica drop is PTAT and the headroom grows with temperature; the output resistance at X falls about tenfold. (fresh reading of the changed plan)
+     - may fail dropout at the hot crossings
+     - Open. A replica drop with less PTAT share is the suggested fix.
+     - make crossings (ss_hot, ff_hot at 1.45 V); not yet run at the hot crossings
+   * - R22
+     - The range switch and the end of boost move strong at once, while the bias currents follow over about 1 us, so vcp_l moves 0.3 to 0.45 V and the mirror drops out or dumps into X. (fresh reading of the changed plan)
+     - degrades; may disturb start-up
+     - Open. A slow edge on strong, like normal's, is the suggested fix.
+     - range_change and startup benches at every corner
+   * - R23
+     - A dip of VIN below about 1.25 V or of VREF below about 0.5 V for a few microseconds drops bias_ok and turns the regulator off, with a full restart. (fresh reading of the changed plan)
+     - degrades (the always-on domain is lost on a glitch)
+     - Open. A deglitch on the falling edge of both monitors is the suggested fix.
+     - not yet tested
+   * - R24
+     - The release clamp's FB comparator is a small single stage whose offset is estimated at 25 to 30 mV at FB (3 sigma), so it can fire on a recovery near 1.2 V or act late on a release. (fresh reading of the changed plan)
+     - degrades
+     - Open. A larger pair with a built-in positive offset is the suggested fix.
+     - not yet tested over mismatch
+   * - R25
+     - The overload boost's threshold on CMP moves from -0.21 V (ff_hot) to -0.37 V (ss_cold), near where CMP's junctions start to conduct when hot. (fresh reading of the changed plan)
+     - note
+     - Open. Guard ring around the CMP devices in the drawn amplifier is in place; the threshold is not yet made corner-independent.
+     - loadstep at every corner
+   * - R26
+     - The start-up detector's pull-up is strongest at ff, -40 C and 1.95 V (126 nA against about 150 nA from two core units). (fresh reading of the changed plan)
+     - degrades (possible start-up hang)
+     - Open.
+     - make crossings (ff_cold, biasstart)
+   * - R27
+     - CH2 and CH3 overlap for 2.6 to 7.6 ns at each edge, and the two phases' dead times differ. (fresh reading of the changed plan)
+     - note
+     - None needed; the two delay chains are kept alike.
+     - ripple_normal and output_error, chopped against held
+   * - R28
+     - The row benches drive boost from XSPICE gates whose bridges do not follow VIN, and every settled bench starts with EN low over false operating points whose reachability in silicon is not shown. (fresh reading of the changed plan)
+     - degrades confidence
+     - Open. ctrl_count and iq keep the transistor logic.
+     - ctrl_count at every corner
