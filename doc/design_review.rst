@@ -194,7 +194,7 @@ README's results table, with the run that made them.
    * - R25
      - The overload boost's threshold on CMP moves from -0.21 V (ff_hot) to -0.37 V (ss_cold), near where CMP's junctions start to conduct when hot. (fresh reading of the changed plan)
      - note
-     - Open. Guard ring around the CMP devices in the drawn amplifier is in place; the threshold is not yet made corner-independent.
+     - Open. A guard ring around the CMP devices and a threshold that does not move with corners are the suggested fixes.
      - loadstep at every corner
    * - R26
      - The start-up detector's pull-up is strongest at ff, -40 C and 1.95 V (126 nA against about 150 nA from two core units). (fresh reading of the changed plan)
