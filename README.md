@@ -122,7 +122,11 @@ One run of each bench at ss_cold, in CPU seconds on this machine (schematic):
 | loop | 57.6 | 6 | 346 |
 
 These add up to about 91 CPU-minutes, or about 12 minutes on 8 cores, before biasstart and
-the fault's reruns of it, so the whole check fits its 25 minutes. iq was timed at tt.
+the fault's reruns of it. The drawn amplifier's own sign-off adds 90 ea_offset runs of about
+36 CPU seconds each, and the range, overload and supply benches run at reltol 1e-4 over 750
+us to 1.4 ms. A clean-clone `.ci/run` started at 10:03 on 2026-12-24 had finished the
+aurel_ea and aurel_fb sign-offs by 10:16 and was still in the regulator's benches at 10:32
+(31 minutes), so the whole check does not yet fit its 25 minutes on 8 cores. iq was timed at tt.
 ripple, loadstep and regulate run at reltol 1e-4 (see doc/convergence.md), which roughly
 doubles their time.
 
