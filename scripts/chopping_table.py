@@ -13,16 +13,20 @@ FIGURE = re.compile(r"^error_mv\s*=\s*(\S+)", re.MULTILINE)
 
 
 def collect(bench_folder):
-    """{(corner, vdd): [error_mv, ...]} from every run of one bench."""
+    """{(corner, vdd): ([error_mv, ...], runs without a value)} from every run of one bench."""
     found = {}
     for run in sorted(Path(bench_folder).iterdir()):
         match = FOLDER.match(run.name)
         if not match:
             raise ValueError(f"{run}: not a corner, supply and sample folder")
-        values = FIGURE.findall((run / "run.log").read_text(errors="replace"))
-        if not values:
-            raise ValueError(f"{run}: no error_mv in run.log")
-        found.setdefault((match.group(1), match.group(2)), []).append(float(values[-1]))
+        log = (run / "run.log").read_text(errors="replace")
+        # an aborted analysis leaves its measures at stale values
+        values = [] if re.search(r"aborted|Timestep too small|Error:", log) else FIGURE.findall(log)
+        entry = found.setdefault((match.group(1), match.group(2)), ([], []))
+        try:
+            entry[0].append(float(values[-1]))
+        except (IndexError, ValueError):
+            entry[1].append(run.name)
     return found
 
 
@@ -43,12 +47,15 @@ def main():
     print(f"({name}). Normal range, 100 uA, the same mismatch samples held in phase A (error_held)")
     print("and chopped (error). Figures in mV at VOUT.")
     print()
-    print("| Corner | VIN (V) | Samples | Held mean | Held sigma | Held mean + 3 sigma | Chopped mean | Chopped sigma | Chopped mean + 3 sigma |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print("Runs without a value are left out of the statistics and counted in their own columns.")
+    print()
+    print("| Corner | VIN (V) | Held runs | Held without value | Held mean | Held sigma | Held abs(mean) + 3 sigma | Chopped runs | Chopped without value | Chopped mean | Chopped sigma | Chopped abs(mean) + 3 sigma |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for key in sorted(held):
-        h, c = summary(held[key]), summary(chopped[key])
-        print(f"| {key[0]} | {key[1]} | {len(chopped[key])} | {h[0]:.2f} | {h[1]:.2f} | {h[2]:.2f} | "
-              f"{c[0]:.2f} | {c[1]:.2f} | {c[2]:.2f} |")
+        (hv, hm), (cv, cm) = held[key], chopped[key]
+        h, c = summary(hv), summary(cv)
+        print(f"| {key[0]} | {key[1]} | {len(hv)} | {len(hm)} | {h[0]:.2f} | {h[1]:.2f} | {h[2]:.2f} | "
+              f"{len(cv)} | {len(cm)} | {c[0]:.2f} | {c[1]:.2f} | {c[2]:.2f} |")
 
 
 if __name__ == "__main__":
