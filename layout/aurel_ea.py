@@ -19,6 +19,7 @@ def dummy(model, w, l, net):
     return Device("dummy", model, [net, net, net, net], w, l)
 
 
+CLOCKS = {"p1", "p1b", "p2", "p2b"}
 PFET, PLVT, NFET = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"
 
 # rows from the bottom: (kind, tap net, items). A tuple of names is a series chain.
@@ -105,6 +106,29 @@ def check_bulk(kind, tap, items):
                 raise ValueError(f"{device.name}: body {device.nets[3]} in a {kind} row tied to {tap}")
 
 
+def separated_tracks(intervals, ground_x):
+    """Tracks with the clock phases below a grounded track and every other net above it.
+
+    A clock track beside an input gate's track put 4.5 fF from p1 onto gate_a and from p2 onto
+    gate_b, which moved the chopped offset by 7 mV at ss_cold, so no clock shares an edge with
+    another net in any channel.
+    """
+    clocks = [span for span in intervals if span[0] in CLOCKS]
+    others = [span for span in intervals if span[0] not in CLOCKS and span[0] != "VSS"]
+    if not clocks or not others:
+        return assign_tracks(intervals)
+    ground = [span for span in intervals if span[0] == "VSS"]
+    low = min(span[1] for span in intervals + ground)
+    high = max([span[2] for span in intervals] + [ground_x + 0.2])
+    below, count_below = assign_tracks(clocks)
+    above, count_above = assign_tracks(others)
+    assignment = dict(below)
+    assignment["VSS"] = count_below
+    assignment.update({net: count_below + 1 + index for net, index in above.items()})
+    intervals[:] = clocks + [("VSS", low, high)] + others
+    return assignment, count_below + 1 + count_above
+
+
 def draw(schematic):
     ports, devices = read_subckt(schematic, "aurel_ea")
     used = set()
@@ -184,7 +208,7 @@ def draw(schematic):
             if net in spine_x:
                 high = spine_x[net]
             intervals.append((net, low - 0.2, high + 0.2))
-        assignment, count = assign_tracks(intervals)
+        assignment, count = separated_tracks(intervals, spine_x["VSS"])
         base = top + 1.2
         track_y = {net: base + index * TRACK_PITCH for net, index in assignment.items()}
         for net, low, high in intervals:
