@@ -10,7 +10,8 @@ LAYOUTS := build/layout/aurel_ea.gds build/layout/aurel_fb.gds
 export TMPDIR := /tmp
 
 all: build/spice/aurel_ctrl.spice build/ctrl/ready_state.inc build/spice/aurel_ctrl_xspice.spice \
-	build/spice/aurel_ldo_xspice.spice build/spice/aurel_ldo_open.spice $(LAYOUTS)
+	build/spice/aurel_ldo_xspice.spice build/spice/aurel_ldo_open.spice $(LAYOUTS) \
+	build/extracted/aurel_ea_lumped.spice
 
 build/ctrl/aurel_ctrl.v: rtl/aurel_ctrl.sv scripts/synth_ctrl.tcl
 	mkdir -p build/ctrl
@@ -31,6 +32,13 @@ build/layout/%.gds: layout/%.py layout/sky130_draw.py
 	$(LAYOUT_PYTHON) $< $@
 
 layout: $(LAYOUTS)
+
+# Magic's netlist of the drawn amplifier, and the one the regulator's rows simulate
+build/extracted/aurel_ea.spice: build/layout/aurel_ea.gds spice/aurel_ea.spice signoff/aurel_ea.toml
+	signoff extract signoff/aurel_ea.toml aurel_ea
+
+build/extracted/aurel_ea_lumped.spice: build/extracted/aurel_ea.spice scripts/lump_couplings.py
+	$(PYTHON) scripts/lump_couplings.py $< $@
 
 doc/layout_%.png: build/layout/%.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
@@ -75,6 +83,6 @@ crossings: all
 	$(PYTHON) scripts/crossings.py -j 4
 
 clean:
-	rm -rf build/ctrl build/spice build/demo build/layout build/.deps
+	rm -rf build/ctrl build/spice build/demo build/layout build/extracted build/.deps
 
 .PHONY: all deps layout plots test demo signoff check crossings clean

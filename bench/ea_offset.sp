@@ -29,10 +29,11 @@ CCMP cmp 0 14.5p
 .control
 set num_threads=1
 save v(fb) v(vref) v(x)
-tran 20n 200u 0 100n
+* At ss_cold the average over a period settles within 3 uV by 60 us (extracted, sample 1)
+tran 20n 120u 0 100n
 let diff = v(fb) - v(vref)
-meas tran offset avg diff from=150u to=200u
-meas tran early avg diff from=100u to=150u
+meas tran offset avg diff from=80u to=120u
+meas tran early avg diff from=40u to=80u
 let offset_mv = offset*1000
 let drift_uv = (offset - early)*1e6
 echo "offset_mv = $&offset_mv"
