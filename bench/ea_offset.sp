@@ -30,7 +30,11 @@ CCMP cmp 0 14.5p
 set num_threads=1
 save v(fb) v(vref) v(x)
 * At ss_cold the average over a period settles within 3 uV by 60 us (extracted, sample 1)
-tran 20n 120u 0 100n
+set tmax = 100n
+if $?halfstep
+  set tmax = 50n
+end
+tran 20n 120u 0 $tmax
 let diff = v(fb) - v(vref)
 meas tran offset avg diff from=80u to=120u
 meas tran early avg diff from=40u to=80u

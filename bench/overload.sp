@@ -19,7 +19,14 @@ save v(vout)
 * Default tolerances with twice this step moved the figures (tt: range 32 against 25 mV,
 * eco overload floor 0.58 against 0.00 V), so the run uses these.
 option reltol=1e-4
-tran 25n 1020u 0 100n
+if $?tightreltol
+  option reltol=1e-5
+end
+set tmax = 100n
+if $?halfstep
+  set tmax = 50n
+end
+tran 25n 1020u 0 $tmax
 
 * Levels are averaged over whole chopping periods, since VOUT carries spikes at the
 * clock edges in normal range. Recovery ends with the last period outside 1%.
