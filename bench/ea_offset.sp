@@ -8,7 +8,9 @@
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
 VCLK clk_src 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
-VEN en_src 0 {vdd}
+* With EN high the operating-point search fails and ngspice falls back to a short
+* transient from an unpowered start, so the run starts off and enables at 1 us.
+VEN en_src 0 PWL(0 0 1u 0 1.1u {vdd})
 VRANGE range_src 0 {vdd}
 
 Xbias vin 0 en range 0 vref vbp vcp vcn vbn normal strong bias_ok aurel_bias
@@ -24,12 +26,10 @@ CX x m 20p
 RX m 0 9k
 CCMP cmp 0 14.5p
 
-.nodeset v(x)=0.6 v(fb)=0.6
-
 .control
 set num_threads=1
 save v(fb) v(vref) v(x)
-* At ss_cold the average over a period settles within 3 uV by 60 us (extracted, sample 1)
+* At ss_cold the average over a period is within 3 uV of its final value by 70 us (extracted, sample 1)
 set tmax = 100n
 if $?halfstep
   set tmax = 50n
