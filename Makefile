@@ -72,8 +72,16 @@ demo: all deps
 	$(PYTHON) scripts/demo.py
 
 # the whole sign-off; the pending list is printed whatever the verdict
+# The blocks' own sign-offs run beside the regulator's on two cores, so their runs fill the
+# gaps that the regulator's long runs leave.
 signoff: all
-	status=0; for config in signoff/aurel_ea.toml signoff/aurel_fb.toml $(CONFIG); do signoff run $$config || status=$$?; done; \
+	mkdir -p build/signoff
+	status=0; \
+	signoff run signoff/aurel_ea.toml -j 2 > build/signoff/aurel_ea.log 2>&1 & blocks=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$blocks || status=$$?; \
+	signoff run signoff/aurel_fb.toml -j 2 > build/signoff/aurel_fb.log 2>&1 || status=$$?; \
+	echo; cat build/signoff/aurel_ea.log build/signoff/aurel_fb.log; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff

@@ -117,6 +117,30 @@ between 1.05 V and VIN, so VOUT falls as low as 133 mV under its level. Before t
 the clamp stays quiet (u above 1.70 V). The chattering clamp, not the numerics, is what needs
 fixing, and until it is gone release_peak carries about 10 mV of numerical spread at tt.
 
+Third round, after the helpers' branches merged (ea_offset moved to a start from EN low and a
+40 us shorter run, ripple_normal and overload onto the shared started fixture). ea_offset runs the
+extracted amplifier (signoff/aurel_ea.toml, with signoff/converge/ea_reltol.toml and
+ea_halfstep.toml for the tighter runs), at the default reltol, so its tighter run is 1e-4. The
+others run with the extracted divider and the schematic of the other blocks. Runs in
+/tmp/me/conv, on commit bd9d468.
+
+| Bench | Corner | Figure | reltol | As set | reltol tighter | Half step | Tenth of margin | Converged |
+|---|---|---|---|---|---|---|---|---|
+| ea_offset | tt | offset_mv sample 1 | 1e-3 | 0.4641 | 0.4738 (+0.0097) | 0.4636 (-0.0004) | 0.05 | yes |
+| ea_offset | tt | offset_mv sample 2 | 1e-3 | 0.1453 | 0.1445 (-0.0008) | 0.1505 (+0.0051) | 0.05 | yes |
+| ea_offset | ss_cold | offset_mv sample 1 | 1e-3 | 0.0249 | 0.0448 (+0.0199) | 0.0242 (-0.0007) | 0.05 | yes |
+| ea_offset | ss_cold | offset_mv sample 2 | 1e-3 | -0.8265 | -0.8130 (+0.0135) | -0.8265 (+0) | 0.05 | yes |
+| ripple_normal | tt | vout_pp_mv | 1e-4 | 2.538 | 3.229 (+0.691) | 3.134 (+0.596) | 1.25 | yes |
+| ripple_normal | ss_cold | vout_pp_mv | 1e-4 | 7.355 | 7.494 (+0.139) | 7.342 (-0.013) | 0.76 | yes |
+| overload | tt | recovery_us | 1e-4 | 50 | 50 (+0) | 50 (+0) | 15 | yes |
+| overload | ss_cold | recovery_us | 1e-4 | 110 | 110 (+0) | 110 (+0) | 9 | yes |
+
+ea_offset's margin is taken against the row's 0.5 mV, since its samples sit on both sides of it.
+At ss_cold sample 2 the average of 40 to 80 us still differs by 2.1 mV from that of 80 to 120
+us (drift_uv), and the 80 to 120 us figure equals the one the earlier 200 us run read over 150
+to 200 us (-0.82 mV), so the window is settled. overload reads its recovery in whole chopping
+periods, which is why the three runs agree exactly.
+
 ## What the read windows changed
 
 Three figures of the first cut were read before the loop had settled.
