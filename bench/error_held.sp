@@ -1,6 +1,7 @@
 * AUREL output error, normal range, 100 uA, chopper held in phase A
 .include bench/regulator.inc
 .include bench/started.inc
+.include bench/divider_off.inc
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
 VCLK clk_src 0 0
@@ -16,6 +17,13 @@ if $?halfstep
 end
 save v(vout)
 tran 50n 170u 0 $tmax
+
+* A stopped run would leave the measures on their old values.
+let t_end = time[length(time)-1]
+if t_end < 169.9u
+  echo "run stopped at $&t_end s, no error figure"
+  quit
+end
 
 * the same window as the chopped bench, over five time constants at ss_cold
 meas tran vout_avg avg v(vout) from=130u to=170u

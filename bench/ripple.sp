@@ -1,6 +1,7 @@
 * AUREL ripple at the chopping frequency, eco range, 50 uA
 .include bench/regulator.inc
 .include bench/started.inc
+.include bench/divider_off.inc
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
 VCLK clk_src 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)
@@ -22,6 +23,13 @@ if $?tightreltol
 end
 save v(vout) v(xldo.boost) v(vin)
 tran 50n 330u 0 $tmax
+
+* A stopped run would leave the measures on their old values.
+let t_end = time[length(time)-1]
+if t_end < 329.9u
+  echo "run stopped at $&t_end s, no ripple figure"
+  quit
+end
 
 * three whole chopping periods, five eco time constants at ss_cold after boost ends
 meas tran boost_v find v(xldo.boost) at=300u
