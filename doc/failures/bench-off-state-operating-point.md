@@ -75,3 +75,15 @@ signoff sim signoff/aurel.toml ripple --corner tt --samples 30 -j 2 --out /tmp/b
 error's settle drift stayed within 0.14 mV in all 60 runs, and no sample left the regulator
 off. In the new window at ss_cold and 1.45 V, samples 1 and 2 moved by at most 0.10 mV at
 reltol 1e-4 and 0.04 mV with half the step (signoff/converge/reltol.toml and halfstep.toml).
+
+The other four supplies and corners of output_error gave a value in every run as well:
+
+| Corner | Runs with a value | Mean minus and plus 3 sigma |
+|---|---|---|
+| tt, 1.45 V | 30 of 30 | -1.78 and 1.85 mV |
+| ss_cold, 1.95 V | 30 of 30 | -1.37 and 2.07 mV |
+| ff_hot, 1.45 V | 30 of 30 | -0.81 and 2.33 mV |
+| ff_hot, 1.95 V | 30 of 30 | -0.42 and 2.47 mV |
+
+These ran to /tmp/bench/g_err_tt145, /tmp/bench/g_err_ss195 and /tmp/bench/g_err_ff with the
+same command.
