@@ -22,25 +22,40 @@ if $?tightreltol
   option reltol=1e-5
 end
 save v(vout) v(xldo.boost) v(vin)
-tran 50n 330u 0 $tmax
+tran 50n 278u 0 $tmax
 
 * A stopped run would leave the measures on their old values.
 let t_end = time[length(time)-1]
-if t_end < 329.9u
+if t_end < 277.9u
   echo "run stopped at $&t_end s, no ripple figure"
   quit
 end
 
-* three whole chopping periods, five eco time constants at ss_cold after boost ends
-meas tran boost_v find v(xldo.boost) at=300u
-meas tran vmax max v(vout) from=300u to=330u
-meas tran vmin min v(vout) from=300u to=330u
-meas tran vavg avg v(vout) from=300u to=330u
-let ripple = (vmax - vmin)*1e3
+* Peak-to-peak within each of three whole chopping periods, 110 us after boost ends at
+* ss_cold, each period starting between two clock edges. The eco level still rises there by
+* up to 0.4 mV a period, which a single window over all three would count as ripple. In two
+* ss_cold samples (extracted amplifier) the largest period read 2.32 and 3.69 mV here, and
+* 2.14 and 3.61 mV at 320 us.
+set worst = 0
+foreach start 247.5u 257.5u 267.5u
+  let stop = $start + 10u
+  meas tran top max v(vout) from=$start to=$&stop
+  meas tran bottom min v(vout) from=$start to=$&stop
+  let swing = (top - bottom)*1e3
+  if swing > $worst
+    set worst = "$&swing"
+  end
+end
+meas tran first avg v(vout) from=247.5u to=257.5u
+meas tran last avg v(vout) from=267.5u to=277.5u
+meas tran vavg avg v(vout) from=247.5u to=277.5u
+meas tran boost_v find v(xldo.boost) at=247.5u
+let drift = (last - first)*1e3
 let boost_ratio = boost_v/v(vin)[0]
 echo "boost_v = $&boost_v"
+echo "settle_drift_mv = $&drift"
 if boost_ratio < 0.5
-  echo "ripple_mv = $&ripple"
+  echo "ripple_mv = $worst"
 else
   echo "boost still high at the read window, no ripple figure"
 end
