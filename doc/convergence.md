@@ -34,10 +34,11 @@ more after the last disturbance.
 
 | Bench | Range | Last disturbance | Read window |
 |---|---|---|---|
-| error, error_held | normal | load ramp ends at 85 us | 130 to 170 us |
+| error | normal | boost falls near 150 us at ss_cold | 210 to 250 us |
+| error_held | normal | load ramp ends at 85 us (the held clock stops the logic's count) | 130 to 170 us |
 | dropout | normal | 3 mA ramp ends at 85 us | 260 to 300 us |
 | loadstep | normal | 0.1 mA ramp ends at 85 us | 130 to 160 us before the step |
-| ripple | eco | boost ends at 136 us | 300 to 330 us |
+| ripple | eco | boost ends at 136 us | each whole period from 247.5 to 277.5 us |
 | startup | eco | boost ends at 145 us | final level 320 to 360 us |
 | regulate | eco, then normal | each 10 us load edge | last 20 us of each level, 150 us (eco) or 50 us (normal) after the edge |
 
@@ -153,4 +154,7 @@ Three figures of the first cut were read before the loop had settled.
 - dropout at ss_cold and 1.45 V read 1.1933 V over 130 to 170 us, still rising by 10 mV
   between the window's halves, because the amplifier works near the top of its swing there.
   The window now starts 175 us after the 3 mA step.
-- error_held gets the same window as error, 45 us after the load ramp.
+- error_held gets its window 45 us after the load ramp. error later moved to 210 to 250 us,
+  because boost falls inside the old window at ss_cold and moved VOUT by up to 5 mV at 1.45 V
+  (doc/failures/bench-off-state-operating-point.md). With the clock held, boost never falls in
+  error_held.
