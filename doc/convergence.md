@@ -35,7 +35,7 @@ more after the last disturbance.
 | Bench | Range | Last disturbance | Read window |
 |---|---|---|---|
 | error | normal | boost falls near 150 us at ss_cold | 210 to 250 us |
-| error_held | normal | load ramp ends at 85 us (the held clock stops the logic's count) | 130 to 170 us |
+| error_held | normal | clock held in phase A from 160 us, once boost has fallen | 210 to 250 us |
 | dropout | normal | 3 mA ramp ends at 85 us | 260 to 300 us |
 | loadstep | normal | 0.1 mA ramp ends at 85 us | 130 to 160 us before the step |
 | ripple | eco | boost ends at 136 us | each whole period from 247.5 to 277.5 us |
@@ -156,5 +156,6 @@ Three figures of the first cut were read before the loop had settled.
   The window now starts 175 us after the 3 mA step.
 - error_held gets its window 45 us after the load ramp. error later moved to 210 to 250 us,
   because boost falls inside the old window at ss_cold and moved VOUT by up to 5 mV at 1.45 V
-  (doc/failures/bench-off-state-operating-point.md). With the clock held, boost never falls in
-  error_held.
+  (doc/failures/bench-off-state-operating-point.md). error_held held its clock from the start,
+  so the logic never counted and boost stayed high; it now runs the clock until 160 us, holds it
+  low from there, and reads the same window as error.
