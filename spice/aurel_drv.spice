@@ -97,6 +97,19 @@ XMQD qd qd VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps
 XMQM above qd VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMUB u above VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* level trigger
+* The eco release at ff_hot raised VOUT at about 10 mV/us, too slowly for the slope sense, and
+* VOUT kept rising for 10 us after the load had gone. A second pair, its FB device a quarter of
+* the VREF device, turns over once FB is about 45 mV above VREF and pulls u low at any slope.
+* It waits for arm, so start-up keeps its blanking.
+XMVT vt vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit sink
+XMV1 vd FB vt VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of XMV2: nUT ln 4 of offset
+XMV2 over VREF vt VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVD vd vd VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMVM over vd VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMUO u over uo VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMUG uo arm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * trigger inverter, l=0.5 keeps its load on u small and its crossover current low
 XMIP t u VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN t u VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -118,4 +131,5 @@ Cw_nd nd VSS 5f
 Cw_s s VSS 3f
 Cw_u u VSS 3f
 Cw_above above VSS 2f
+Cw_over over VSS 2f
 .ends aurel_drv

@@ -43,6 +43,8 @@ run that forced it.
 
 - The release clamp is held off while FB is below VREF (new FB and VREF ports), so it fires
   only on a release and never on the recovery from an overload.
+- A second FB comparator, offset by nUT ln 4, pulls the clamp's trigger low once VOUT is about
+  90 mV high at any slope, because the eco release at ff_hot rose too slowly for the slope sense.
 
 ## Benches
 

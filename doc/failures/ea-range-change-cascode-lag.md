@@ -1,0 +1,60 @@
+# aurel_ea: range change, legs that step against bias lines that glide
+
+Open. In the clean-clone CI run of c3876de, range_change read 79.6 to 100.6 mV at tt, ss_cold
+and ff_hot (schematic) against 60 mV, where the first-cut amplifier read 25 mV.
+
+## What happens
+
+A run at ff_hot that saved the amplifier's nodes shows two different events.
+
+- Eco to normal (VOUT 78 mV low within 0.2 us). The eight sink legs and eight mirror legs join
+  at the instant strong rises. On the X side the sink step reaches the NMOS cascode at once,
+  because cas_x is a small node, and the idle legs' drains, resting at VSS, also pulled cas_x
+  down 120 mV as they joined. On the diode side the same step must first move CMP, which
+  carries Cc. mgate rose 170 mV, the X-side mirror current fell, X dropped 90 mV for 0.15 us,
+  G rose 80 mV and the pass device let go of most of the 100 uA.
+- Normal to eco (VOUT 90 mV high, then the slope clamp chattering up to 101 mV). The legs
+  leave at once while the tail, which follows vbp, is still at five units for about a
+  microsecond. The sinks then carry less than the tail, the folding nodes rise to 0.77 V, the
+  NMOS cascodes turn off and X rises 17 mV. At ff_hot the pass device is in weak inversion, so
+  that is enough for about 60% more pass current, and the 10 uA bleeder leaves at the same time.
+
+The common cause is that the amplifier's legs step with strong, while the bias lines (vbp, vcn,
+vbn) move to their new levels over 1 to 2 us through their 2 pF line capacitors. vcn in
+particular sets the NMOS cascodes' Vgs: once it is at its normal level CMP needs not move, but
+for the first 2 us CMP must carry the step through Cc.
+
+## Experiments
+
+Each row reran the range_change deck that `signoff sim signoff/aurel.toml range_change
+--corner ff_hot` wrote, in ngspice with a changed aurel_ea (schematic). Rows marked "ideal"
+use behavioural sources and are not designs.
+
+| Change | Eco to normal | Normal to eco |
+|---|---|---|
+| none | 78.3 mV | 100.6 mV |
+| strong tied high inside the amplifier (eco level 31 mV off) | 40.9 mV | 31.9 mV |
+| replica cascode gate fed by legs switched with the sinks | 78.3 mV | 102.3 mV |
+| legs joining 1 us late | 68.6 mV | 100.8 mV |
+| ideal tail stepping with strong | 69.9 mV | 78.0 mV |
+| ideal vcn stepping with strong | 28.0 mV | 55.9 mV |
+| ideal vcn and ideal tail stepping with strong, replica fed by switched legs | 19.3 mV | 17.1 mV |
+| local vcn replica fed by legs switched with the sinks (with the driver's level trigger) | 50.1 mV | 96.7 mV |
+| as above, sinks switched under their resistors, legs leaving about 1 us late | 59.9 mV | 77.6 mV |
+| as above without the late leave, tail mirrored from the feed legs | 65.5 mV | 155.5 mV |
+
+The last two at ss_cold read 34.2 and 60.7 mV, and 37.9 and 62.8 mV. The late leave fails at
+ss_cold, because vbn_l is fed from vbp: with the bank still at five legs after vbp has fallen,
+vbn_l sagged and VOUT fell 60 mV before the legs left. Mirroring the tail from the feed legs
+keeps the sinks and the tail in ratio, but vbn_l then rose 70 mV while XFEED still carried five
+units into one diode leg, and the slope clamp chattered for microseconds.
+
+## Where the fix lies
+
+The amplifier alone cannot step cleanly while its only references, the bias lines, glide. The
+ideal rows show that the excursion falls to under 20 mV once the cascode gate and the tail step
+with strong. Two ways are open: the bias steps vcn, vbp and vbn with strong (smaller line
+capacitors, with the legs' charge taken some other way), or the bias gives the amplifier one
+current that does not change with the range, so that every line of the amplifier is local, at a
+fixed density, and switched by legs together. Both change aurel_bias. The amplifier is unchanged
+until then.
