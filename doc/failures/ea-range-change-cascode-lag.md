@@ -28,7 +28,9 @@ for the first 2 us CMP must carry the step through Cc.
 
 Each row reran the range_change deck that `signoff sim signoff/aurel.toml range_change
 --corner ff_hot` wrote, in ngspice with a changed aurel_ea (schematic). Rows marked "ideal"
-use behavioural sources and are not designs.
+use behavioural sources and are not designs. From the row with the local vcn replica on, the
+driver carries its level trigger (drv-eco-release-level.md), which moves these figures by 2 to
+4 mV.
 
 | Change | Eco to normal | Normal to eco |
 |---|---|---|
@@ -42,9 +44,11 @@ use behavioural sources and are not designs.
 | local vcn replica fed by legs switched with the sinks (with the driver's level trigger) | 50.1 mV | 96.7 mV |
 | as above, sinks switched under their resistors, legs leaving about 1 us late | 59.9 mV | 77.6 mV |
 | as above without the late leave, tail mirrored from the feed legs | 65.5 mV | 155.5 mV |
+| aurel_bias's four line capacitors at w=l=10 instead of 32 (about 0.2 pF), amplifier unchanged | 55.0 mV | 76.0 mV |
+| the same, with the amplifier of the row before | 63.8 mV | 116.2 mV |
 
-The last two at ss_cold read 34.2 and 60.7 mV, and 37.9 and 62.8 mV. The late leave fails at
-ss_cold, because vbn_l is fed from vbp: with the bank still at five legs after vbp has fallen,
+At ss_cold the late leave read 34.2 and 60.7 mV, and the tail from the feed legs 37.9 and
+62.8 mV. The late leave fails at ss_cold, because vbn_l is fed from vbp: with the bank still at five legs after vbp has fallen,
 vbn_l sagged and VOUT fell 60 mV before the legs left. Mirroring the tail from the feed legs
 keeps the sinks and the tail in ratio, but vbn_l then rose 70 mV while XFEED still carried five
 units into one diode leg, and the slope clamp chattered for microseconds.
@@ -53,8 +57,8 @@ units into one diode leg, and the slope clamp chattered for microseconds.
 
 The amplifier alone cannot step cleanly while its only references, the bias lines, glide. The
 ideal rows show that the excursion falls to under 20 mV once the cascode gate and the tail step
-with strong. Two ways are open: the bias steps vcn, vbp and vbn with strong (smaller line
-capacitors, with the legs' charge taken some other way), or the bias gives the amplifier one
-current that does not change with the range, so that every line of the amplifier is local, at a
-fixed density, and switched by legs together. Both change aurel_bias. The amplifier is unchanged
-until then.
+with strong. Smaller line capacitors in the bias alone took it only to 76 mV (why was not
+probed). What is needed is either a bias whose vcn and vbp step with strong, or one current
+from the bias that does not change with the range, so that every line of the amplifier is
+local, at a fixed density, and switched by legs together with the sinks. Both change
+aurel_bias, so the amplifier is unchanged until then.
