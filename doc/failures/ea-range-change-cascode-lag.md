@@ -16,8 +16,9 @@ A run at ff_hot that saved the amplifier's nodes shows two different events.
 - Normal to eco (VOUT 90 mV high, then the slope clamp chattering up to 101 mV). The legs
   leave at once while the tail, which follows vbp, is still at five units for about a
   microsecond. The sinks then carry less than the tail, the folding nodes rise to 0.77 V, the
-  NMOS cascodes turn off and X rises 17 mV. At ff_hot the pass device is in weak inversion, so
-  that is enough for about 60% more pass current, and the 10 uA bleeder leaves at the same time.
+  NMOS cascodes turn off and X rises 17 mV. G falls 20 mV, and with the pass device in weak
+  inversion at ff_hot VOUT rose at 0.26 V/us, about 30 uA more than the load. The 10 uA bleeder
+  leaves at the same time.
 
 The common cause is that the amplifier's legs step with strong, while the bias lines (vbp, vcn,
 vbn) move to their new levels over 1 to 2 us through their 2 pF line capacitors. vcn in
