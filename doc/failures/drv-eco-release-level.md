@@ -28,7 +28,8 @@ The normal releases still show the chattering slope clamp described in doc/conve
 and they now set the worst figure at ff_hot.
 
 The trigger costs the brownout 10 us. supply at ff_hot reads a brownout margin of 106.6 us with
-it and 116.7 us with the driver before it (the same deck rerun in ngspice), because the trigger
-now also fires on VOUT's rise as VIN returns and the loop takes longer to settle afterwards. The
+it and 116.7 us with the driver before it (the same deck rerun in ngspice). VOUT settles later after VIN
+returns, most likely because the trigger fires on VOUT's rise there; the run did not save the
+clamp's nodes to confirm it. The
 ramp and late-VREF margins did not move (116.3 and 116.6 us). overload recovery at ss_cold
 (110 us) and ff_hot (30 us) and startup at ff_hot (146.0 us, 28.6 mV overshoot) are as before.
