@@ -1,7 +1,6 @@
 * AUREL output error, normal range, 100 uA, chopper running
 .include bench/regulator.inc
 .include bench/started.inc
-.include bench/divider_off.inc
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
 VCLK clk_src 0 PULSE(0 {vdd} 5u 10n 10n 4.99u 10u)

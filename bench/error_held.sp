@@ -1,7 +1,6 @@
 * AUREL output error, normal range, 100 uA, chopper held in phase A
 .include bench/regulator.inc
 .include bench/started.inc
-.include bench/divider_off.inc
 VIN vin 0 {vdd}
 VREFSRC vref_src 0 0.6
 * The clock runs until boost has fallen, as in the chopped bench, and then stays low (phase A).

@@ -5,3 +5,4 @@
 * range is up by 80 us at ss_cold, and eco's boost ends 135 us after enable.
 .param ctrl_ready=0
 VEN en_src 0 PWL(0 0 1u 0 1.1u {vdd})
+.include bench/divider_off.inc
