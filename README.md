@@ -31,8 +31,12 @@ periods after the bias runs, so eco start-up is fast, and raises READY after 24.
 The amplifier (aurel_ea) and the divider with its capacitors (aurel_fb) are drawn by
 layout/aurel_ea.py and layout/aurel_fb.py, and each has its own sign-off in
 signoff/aurel_ea.toml and signoff/aurel_fb.toml on the extracted layout. The regulator's rows
-in signoff/aurel.toml simulate the extracted aurel_fb and the schematic of the other blocks;
-why aurel_ea is not yet extracted there is in signoff/pending. Limits are the
+in signoff/aurel.toml simulate both drawn blocks extracted and the schematic of the others.
+For the amplifier they use Magic's netlist with every coupling under 1 fF moved to ground at
+both ends (scripts/lump_couplings.py, built by make), which runs at about the schematic's speed
+where Magic's full netlist takes 2.5 times as long. At ss_cold and 1.45 V with no mismatch the
+error bench reads -0.53 mV with it, -0.70 mV with Magic's full netlist and -0.43 mV with the
+schematic. The amplifier's own sign-off uses Magic's full netlist. Limits are the
 specification's, and rows still open are listed with their reasons in signoff/pending. The
 Netlist column says whether a figure comes from the schematic or the extracted layout.
 
