@@ -15,7 +15,14 @@ save v(vout)
 * Default tolerances with twice this step moved the figures (tt: range 32 against 25 mV,
 * eco overload floor 0.58 against 0.00 V), so the run uses these.
 option reltol=1e-4
-tran 25n 750u 0 50n
+if $?tightreltol
+  option reltol=1e-5
+end
+set tmax = 50n
+if $?halfstep
+  set tmax = 25n
+end
+tran 25n 750u 0 $tmax
 
 * level before each change, over whole chopping periods
 meas tran v_eco avg v(vout) from=310u to=350u
