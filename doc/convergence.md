@@ -1,8 +1,8 @@
 # Convergence and settling of the chopped benches
 
 Every figure here is from the schematic. The row benches run the logic as XSPICE gates with
-`set xtrtol=7`. error, error_held, dropout and startup run at ngspice's default tolerances
-with a 200 ns maximum step, and ripple, loadstep and regulate at reltol 1e-4 with a 100 ns
+`set xtrtol=7`. error, error_held, dropout, startup and supply run at ngspice's default
+tolerances with a 200 ns maximum step, and ripple, loadstep and regulate at reltol 1e-4 with a 100 ns
 step. We check each bench once at tt and at ss_cold against two tighter runs: reltol ten
 times tighter, and separately a halved maximum step. A bench counts as converged when each
 of the two moves every figure by less than a tenth of its margin to the limit. Benches with
@@ -40,6 +40,7 @@ more after the last disturbance.
 | ripple | eco | boost ends at 136 us | 300 to 330 us |
 | startup | eco | boost ends at 145 us | final level 320 to 360 us |
 | regulate | eco, then normal | each 10 us load edge | last 20 us of each level, 150 us (eco) or 50 us (normal) after the edge |
+| supply | eco | boost ends near 1.0 ms (ramp at ss_cold), 600 us (brown-out) and 350 us (late VREF) | 1.3 to 1.4 ms, 810 to 850 us and 520 to 560 us |
 
 error, error_held and dropout also print settle_drift_mv, the change of the level between the
 two halves of the window. It stayed within 0.25 mV in every run at tt and ss_cold once the
@@ -116,6 +117,32 @@ six times in that 1.5 us. Its trigger t swings between 0 and 1.8 V, and G follow
 between 1.05 V and VIN, so VOUT falls as low as 133 mV under its level. Before the release
 the clamp stays quiet (u above 1.70 V). The chattering clamp, not the numerics, is what needs
 fixing, and until it is gone release_peak carries about 10 mV of numerical spread at tt.
+
+## The supply bench
+
+supply moved from the transistor logic at reltol 1e-4 and trtol 1 to the XSPICE gates at the
+default tolerances, so it was checked on its own with the same three runs (output folders
+/tmp/bias/after2, /tmp/bias/conv/reltol and /tmp/bias/conv/halfstep). Each figure is READY's
+time less the time VOUT last enters 1%, with a limit of at least 0 us.
+
+| Bench | Corner | Figure | reltol | As set | reltol tighter | Half step | Tenth of margin | Converged |
+|---|---|---|---|---|---|---|---|---|
+| supply | tt | ramp_margin_us | 1e-3 | 116 | 116 (+0.022) | 116 (+0.002) | 11.6 | yes |
+| supply | tt | brownout_margin_us | 1e-3 | 116.4 | 44.31 (-72.11) | 116.4 (-0.021) | 11.6 | no |
+| supply | tt | vref_late_margin_us | 1e-3 | 116.4 | 116.3 (-0.039) | 116.3 (-0.018) | 11.6 | yes |
+| supply | ss_cold | ramp_margin_us | 1e-3 | 116.8 | 116.9 (+0.114) | 116.7 (-0.081) | 11.7 | yes |
+| supply | ss_cold | brownout_margin_us | 1e-3 | 116.7 | 116.9 (+0.142) | 116.6 (-0.091) | 11.7 | yes |
+| supply | ss_cold | vref_late_margin_us | 1e-3 | 117 | 117 (+0.008) | 116.7 (-0.294) | 11.7 | yes |
+
+The brown-out figure at tt and reltol 1e-4 is not a numerical spread. READY came back 85 us
+after the dip instead of 255 us because one XSPICE gate was left high by a glitch shorter than
+the difference between its rise and fall delays, and the count after the brown-out's reset
+started at 16 (doc/failures/ctrl-xspice-stuck-gate.md). The transistor logic's settings
+(reltol 1e-4, trtol 1) do not cure it, as a rerun of the case at tt with them brought READY
+back at 635 us, so the deck runs at the default tolerances. The analog part of the bench is
+converged. Which runs keep the wrong level cannot be told in advance, so the brown-out row
+stays in doubt until the gates have equal rise and fall delays. With equal delays the same
+tight run at tt brought READY back at 705 us, within one clock period of the 715 us above.
 
 ## What the read windows changed
 
