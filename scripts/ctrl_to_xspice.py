@@ -116,7 +116,10 @@ class Xspice:
         return self.models[key]
 
     def gate(self, label, kind, inputs, output, rise, fall):
-        model = self.model(kind, rise_delay=rise, fall_delay=fall)
+        # XSPICE gates delay by transport, so with a faster fall than rise an input glitch
+        # shorter than the difference leaves the output stuck. Both edges take the slower delay.
+        slower = max((rise, fall), key=lambda text: float(text.rstrip("n")) * (1e-9 if text.endswith("n") else 1))
+        model = self.model(kind, rise_delay=slower, fall_delay=slower)
         if kind in ("d_buffer", "d_inverter"):
             self.lines.append("A%s %s %s %s" % (label, inputs[0], output, model))
         else:

@@ -36,8 +36,8 @@ def test_padded_netlist_converts(tmp_path):
     assert "A_8_ d_n_3_ d_n_0_ ~d_n_1_ NULL d_boost_q NULL d_dff_2" in lines
     assert "A_9__LO d_n_3_ d_pulldown_3" in lines
 
-    # delays at the third slew and load point, worst over the arcs
-    assert ".model d_or_0 d_or(fall_delay=0.052n rise_delay=0.072n)" in lines
+    # delays at the third slew and load point, worst over the arcs, the slower edge for both
+    assert ".model d_or_0 d_or(fall_delay=0.072n rise_delay=0.072n)" in lines
     assert any(line.startswith(".model d_dff_1 d_dff(clk_delay=0.322n") and "ic={0+(1)*ready}" in line
                for line in lines)
     assert any(line.startswith(".model d_dff_2") and "ic={1+(-1)*ready}" in line for line in lines)

@@ -19,11 +19,11 @@ rerun at tt with the settings the transistor flops needed (reltol 1e-4, trtol 1)
 We have not found what decides whether a run keeps the wrong level, since the 33 ps between
 the two inputs comes from fixed gate delays.
 
-Not yet fixed. Equal rise and fall delays in each gate should remove the hazard. A rerun of
+scripts/ctrl_to_xspice.py now gives both edges of every gate the slower of its two delays. A
+glitch then comes out as a glitch and ends at the level the inputs ask for. A rerun of
 the brown-out case at tt and reltol 1e-4, with both delays of every gate set to the larger
 of the two in the deck, counted 24 periods from the synchroniser's release and brought READY
-back at 705 us, one clock period before the 715 us of the deck at its own settings. The
-change belongs in the script, which every XSPICE bench shares.
+back at 705 us, one clock period before the 715 us of the deck at its own settings.
 
 Measured by `signoff sim signoff/converge/reltol.toml supply --corner tt` (and ss_cold), and
 by reruns of the brown-out case at reltol 1e-4 at tt and ff_hot with the gates' nets dumped
