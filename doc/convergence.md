@@ -176,6 +176,9 @@ back at 635 us, so the deck runs at the default tolerances. The analog part of t
 converged. Which runs keep the wrong level cannot be told in advance, so the brown-out row
 stays in doubt until the gates have equal rise and fall delays. With equal delays the same
 tight run at tt brought READY back at 705 us, within one clock period of the 715 us above.
+scripts/ctrl_to_xspice.py now writes those equal delays, and the reltol 1e-4 run at tt reads a
+brown-out margin of 116.408 us (/tmp/me/sup_rel), 0.016 us from the deck at its own settings,
+so the row is converged.
 
 ## What the read windows changed
 
