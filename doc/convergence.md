@@ -136,13 +136,18 @@ others run with the extracted divider and the schematic of the other blocks. Run
 | ripple_normal | ss_cold | vout_pp_mv | 1e-4 | 7.355 | 7.494 (+0.139) | 7.342 (-0.013) | 0.76 | yes |
 | overload | tt | recovery_us | 1e-4 | 50 | 50 (+0) | 50 (+0) | 15 | yes |
 | overload | ss_cold | recovery_us | 1e-4 | 110 | 110 (+0) | 110 (+0) | 9 | yes |
+| range_change | tt | excursion_mv | 1e-4 | 128.5 | 128.5 (-0.035) | 127.6 (-0.899) | none (missed) | yes, moves under 1 mV |
+| range_change | ss_cold | excursion_mv | 1e-4 | 118.2 | 119.2 (+1.05) | 119.0 (+0.864) | none (missed) | yes, moves under 1.1 mV |
 | ripple | tt | ripple_mv sample 1 | 1e-4 | 2.349 | 2.332 (-0.017) | 2.325 (-0.024) | 1.27 | yes |
 | ripple | tt | ripple_mv sample 2 | 1e-4 | 3.694 | 3.685 (-0.009) | 3.702 (+0.008) | 1.13 | yes |
 | ripple | ss_cold | ripple_mv sample 1 | 1e-4 | 2.316 | 2.325 (+0.009) | 2.328 (+0.012) | 1.27 | yes |
 | ripple | ss_cold | ripple_mv sample 2 | 1e-4 | 3.694 | 3.71 (+0.016) | 3.728 (+0.034) | 1.13 | yes |
 
 ripple was run after it moved to its per-period window and the extracted amplifier, with the
-regulator's other rows on the same commit (runs in /tmp/me/conv2).
+regulator's other rows on the same commit (runs in /tmp/me/conv2), and range_change with the
+extracted amplifier and the driver's level trigger (runs in /tmp/me/conv3). range_change misses
+its 60 mV, so it has no margin to compare with, and its moves of about 1 mV are small beside the
+miss.
 
 
 ea_offset's margin is taken against the row's 0.5 mV, since its samples sit on both sides of it.
