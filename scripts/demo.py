@@ -59,14 +59,16 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     includes = "\n".join(f".include {ROOT / 'spice' / (c + '.spice')}" for c in CELLS)
 
-    # The bench fixtures include their files from the project's root, so ngspice searches
-    # there, and the kit's init keeps the models' parameter checks as signoff runs them.
+    # The bench fixtures include their files from the project's root, which ngspice takes
+    # from NGSPICE_INPUT_DIR (a sourcepath in .spiceinit failed in a clone under /tmp), and
+    # the kit's init keeps the models' parameter checks as signoff runs them.
     spinit = (kit / "libs.tech" / "ngspice" / "spinit").read_text()
-    (OUT / ".spiceinit").write_text(spinit + f"\nset sourcepath = ( {ROOT} )\n")
+    (OUT / ".spiceinit").write_text(spinit)
     data = OUT / "demo.dat"
     deck = OUT / "demo.sp"
     deck.write_text(DECK.format(kit=kit, includes=includes, data=data))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=OUT, timeout=600)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=OUT, timeout=600,
+                         env=dict(os.environ, NGSPICE_INPUT_DIR=str(ROOT)))
     (OUT / "demo.log").write_text(run.stdout + run.stderr)
     figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", run.stdout, re.M))
     wanted = ["startup_us", "ready_us", "vout_eco_v", "vout_normal_v", "undershoot_mv"]
