@@ -15,8 +15,8 @@ SEG_PITCH = SEG_W + 1.5
 
 # damping resistor Rx in res_high_po, four in series plus the switched normal leg
 RX_W = 1.41
-RX_L = 48.39
-RXN_L = 46.99
+RX_L = 36.29
+RXN_L = 23.5
 RX_PITCH = RX_W + 2.0
 
 # MIM unit, 30 um square, 2 um between plates

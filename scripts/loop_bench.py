@@ -133,6 +133,11 @@ def nodesets(names, row):
     return lines
 
 
+def wrapped(margin):
+    """A margin in (-180, 180] deg."""
+    return 180.0 - (180.0 - margin) % 360.0
+
+
 def start_up(params):
     body = expand(COPIES_INC)
     body += ["VEN en_src 0 PWL(0 0 1u 0 1.1u {vdd})",
@@ -225,11 +230,15 @@ def main():
             if abs(shift) > DRIVER_SHIFT_LIMIT:
                 fail("%s: %s moved %.1f mV from its start-up state at the operating point"
                      % (label, node.upper(), shift * 1e3))
-        print("%s: VOUT at the operating point %s V; fc_fb %s Hz pm_fb %s deg, fc_cmp %s Hz pm_cmp %s deg"
+        # With CMP broken the main loop alone is not stable, so the phase can wrap once
+        # through +180 deg below the crossing (normal, 10 uA) and the margin is read modulo 360.
+        pm_fb = wrapped(float(figures["pm_fb_deg"]))
+        pm_cmp = wrapped(float(figures["pm_cmp_deg"]))
+        print("%s: VOUT at the operating point %s V; fc_fb %s Hz pm_fb %.4g deg, fc_cmp %s Hz pm_cmp %.4g deg"
               % (label, " ".join(figures["op_" + copy] for copy in COPIES), figures["fc_fb_hz"],
-                 figures["pm_fb_deg"], figures["fc_cmp_hz"], figures["pm_cmp_deg"]))
-        margins[range_]["fb"].append(float(figures["pm_fb_deg"]))
-        margins[range_]["cmp"].append(float(figures["pm_cmp_deg"]))
+                 pm_fb, figures["fc_cmp_hz"], pm_cmp))
+        margins[range_]["fb"].append(pm_fb)
+        margins[range_]["cmp"].append(pm_cmp)
         margins[range_]["fc"].append(float(figures["fc_fb_hz"]))
 
     print("vout_op_min_v = %.6f" % min(vouts))

@@ -61,16 +61,18 @@ XCX09 X m sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX10 X m sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCX11 X m sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Rx, 46 kOhm, four 11.4 kOhm segments
+* Rx, 34 kOhm, four 8.6 kOhm segments
 * Magic extracts res_high_po only at its standard widths. 1.41 um halves the effect of the
-* width variation on Rx, and so on the damping, against 0.69 um. l=48.39 gives the 11.4 kOhm
-* of the first cut's w=1 l=34 at tt.
-XRX1 m rx1 VSS sky130_fd_pr__res_high_po w=1.41 l=48.39
-XRX2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=1.41 l=48.39
-XRX3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=1.41 l=48.39
-XRX4 rx3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=48.39
-* normal leg, 11.1 kOhm plus the switch, brings Rx to 9 kOhm
-XRXN1 m rxn VSS sky130_fd_pr__res_high_po w=1.41 l=46.99  $ 11.1 kOhm, as w=1 l=33 was
+* width variation on Rx, and so on the damping, against 0.69 um.
+* Above Rx Cx's corner X sits on Rx, so the local loop through Cc keeps a flat gain of about
+* Rx times the driver's gain up to the amplifier's own poles. 46 kOhm left 46 deg at the CMP
+* break in eco with the drawn amplifier (doc/failures/ea-layout-local-loop.md).
+XRX1 m rx1 VSS sky130_fd_pr__res_high_po w=1.41 l=36.29
+XRX2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=1.41 l=36.29
+XRX3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=1.41 l=36.29
+XRX4 rx3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=36.29
+* normal leg, 5.5 kOhm plus the switch, brings Rx to 4.8 kOhm
+XRXN1 m rxn VSS sky130_fd_pr__res_high_po w=1.41 l=23.5  $ 9 kOhm left 3 deg at the CMP break at 3 mA, drawn amplifier
 XMRX rxn normal VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ on in normal, small against the leg
 
 * Cout, 55 units (100 pF, the specified on-chip output capacitor)

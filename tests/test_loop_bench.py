@@ -51,3 +51,11 @@ def test_every_read_settles_after_its_ramp():
     for _, _, start, read in loop_bench.LEVELS:
         assert read - loop_bench.DRIFT_SPAN_US > start + loop_bench.RAMP_US
         assert read % loop_bench.READ_STEP_US == 0
+
+
+def test_margin_wraps_into_one_turn():
+    assert loop_bench.wrapped(415.687) == pytest.approx(55.687)
+    assert loop_bench.wrapped(55.7) == pytest.approx(55.7)
+    assert loop_bench.wrapped(-5.2) == pytest.approx(-5.2)
+    assert loop_bench.wrapped(181.0) == pytest.approx(-179.0)
+    assert loop_bench.wrapped(-181.0) == pytest.approx(179.0)
