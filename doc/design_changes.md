@@ -46,6 +46,13 @@ run that forced it.
 - A second FB comparator, offset by nUT ln 4, pulls the clamp's trigger low once VOUT is about
   90 mV high at any slope, because the eco release at ff_hot rose too slowly for the slope sense.
 
+## Divider and compensation (aurel_fb)
+
+- Rx is back near the plan's 30 kOhm in eco and a fifth of it in normal (34 and 4.8 kOhm),
+  from the first cut's 46 and 9 kOhm. Above Cx's corner the local loop through Cc has a flat
+  gain of about Rx times the driver's gain, and with the drawn amplifier's wiring capacitance
+  the larger values left 3 degrees at 3 mA.
+
 ## Benches
 
 - The row benches run the logic as XSPICE gates typed out from the synthesized netlist. iq
