@@ -89,7 +89,8 @@ convergence of every chopped bench in doc/convergence.md.
 
 ![start-up and load step at tt](doc/demo_tt.png)
 
-The plot is written by `make demo` (scripts/demo.py, schematic, tt).
+The plot is written by `make demo` (scripts/demo.py, schematic of every block, tt), here from
+its run in a clean clone of 92e39ed.
 
 ## Layout
 
@@ -171,7 +172,8 @@ fallen and the loop has settled, at about 100 time points per clock edge. The si
 its runs in the order of the rows, so the long single runs of supply, regulate and range_change
 come last.
 
-`make demo` in the clean clone of 600fa75 stopped after 2 min 21 s on one core without its figures (signoff/pending, key demo).
+`make demo` took 54 s on one core in a clean clone of 92e39ed under /tmp with an empty HOME,
+build included (`time make demo`), and printed its figures and plot from the schematic.
 
 ## Layout of the project
 
