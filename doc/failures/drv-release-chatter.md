@@ -1,0 +1,56 @@
+# aurel_drv: the release clamp chatters on the normal release to no load
+
+At the crossing ss, -40 C, 1.95 V, regulate read release_peak 274.7 mV (schematic), all of it
+from the normal release of 3 mA to no load over 10 us (1400 to 1410 us). We reran that crossing
+with G, X, VOUT, FB, CMP and the clamp's nodes saved:
+
+```
+signoff sim bench/crossings.toml regulate --corner ss_cold --at vdd=1.95 --samples 0 -j 1 --out /tmp/amp/s2/reg_cross
+```
+
+The run gives the same figures as the crossing table, so the saves did not move it.
+
+The clamp fires, and fires late. The loop follows the release well enough that VOUT rises at
+only about 7 mV/us, which is just under the slope threshold. The sense node u therefore sags
+slowly from 1.95 V and sits near the trigger inverter's threshold from about 1407 us. At this
+supply u is more than 0.6 V below VIN from 1403.3 us on, so the G pull-up XMPU conducts long
+before the inverter switches, and G creeps from 0.88 to 0.97 V while X is not pulled down. The
+trigger t first passes half of VIN at 1407.5 us with VOUT 56 mV high, and stays only partly
+high until 1408.9 us.
+
+After that the clamp chatters. Each time it fires, G goes to VIN and the pass device turns off,
+and the load still on the ramp pulls VOUT down at a few volts per microsecond. The slope sense
+lets go, and G falls back to about 1.0 V because X has hardly moved. The X pull-down acts on X
+alone, while Cx sits behind Rx, so in a pulse of 50 to 150 ns it removes little of Cx's charge
+and X returns to its old level. With 0.3 to 0.4 mA in the pass device, VOUT rises at 2 to 4
+V/us and fires the clamp again. It fired six times between 1407.5 and 1409.7 us. The fifth
+firing (1409.22 to 1409.39 us) held G at VIN long enough for VOUT to reach 0.987 V (213 mV low). With FB below VREF,
+the level qualifier held the clamp off. FB lags VOUT by about 100 ns through the divider, so
+the qualifier released the clamp only when VOUT had reached 1.475 V. That is the 274.7 mV peak
+at 1409.72 us. The level trigger switched at 1410.0 us, after the peak. The normal release to
+0.1 mA at the same crossing shows the same start with four firings, peaking at 106 mV.
+
+The size of the peak depends on where the chatter happens to stop. A shorter deck from the
+same run folder (eco start-up, normal from 250 us, 3 mA released to none from 450 to 460 us)
+chatters in the same way and reads:
+
+| Deck change | Peak above 1.2 V |
+|---|---|
+| 100 ns maximum step, reltol 1e-4 (as regulate) | 114.5 mV |
+| the same with method=gear | 103.0 mV |
+| 10 ns maximum step | 202.5 mV |
+
+Two single changes to the clamp, each run on the full crossing deck, moved the peak from one
+release to another but did not remove it:
+
+| Change in aurel_drv | release_normal_mv | release_normal_zero_mv |
+|---|---|---|
+| none | 106.0 | 274.7 |
+| XMPU driven from a second inverter on t, so G and X are pulled together | 235.0 | 244.8 |
+| XMXS w=4 instead of w=1 | 263.3 | 180.2 |
+
+Neither change is kept. The clamp needs to change its behaviour. Either its correction of X
+must reach Cx, so that G does not return to the loaded level when the clamp lets go, or it
+must act in proportion to the slope rather than switching G between about 1.0 V and VIN. The
+level qualifier also needs a faster view of VOUT than FB gives it. That is still open, with
+its figures in signoff/pending under crossing-release-peak.
