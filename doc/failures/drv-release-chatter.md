@@ -2,7 +2,8 @@
 
 At the crossing ss, -40 C, 1.95 V, regulate read release_peak 274.7 mV (schematic), all of it
 from the normal release of 3 mA to no load over 10 us (1400 to 1410 us). We reran that crossing
-with G, X, VOUT, FB, CMP and the clamp's nodes saved:
+on 283e73e, with bench/regulate.sp saving G, X, VOUT, FB, CMP and the clamp's nodes for
+this run only:
 
 ```
 signoff sim bench/crossings.toml regulate --corner ss_cold --at vdd=1.95 --samples 0 -j 1 --out /tmp/amp/s2/reg_cross
@@ -40,17 +41,27 @@ chatters in the same way and reads:
 | the same with method=gear | 103.0 mV |
 | 10 ns maximum step | 202.5 mV |
 
-Two single changes to the clamp, each run on the full crossing deck, moved the peak from one
-release to another but did not remove it:
+We then ran the full crossing deck from the same folder in ngspice with one change to the clamp
+at a time. Firings count the rises of t past half of VIN in each release window, and the low
+is VOUT's lowest point there:
 
-| Change in aurel_drv | release_normal_mv | release_normal_zero_mv |
-|---|---|---|
-| none | 106.0 | 274.7 |
-| XMPU driven from a second inverter on t, so G and X are pulled together | 235.0 | 244.8 |
-| XMXS w=4 instead of w=1 | 263.3 | 180.2 |
+| Change in aurel_drv | Eco release | Normal 3 to 0.1 mA | Normal 3 mA to none |
+|---|---|---|---|
+| none (the crossing run) | 113.6 / 2 / 0 | 106.0 / 4 / -27 | 274.7 / 6 / -213 |
+| XMPU driven from a second inverter on t, so G and X are pulled together | 129.1 / 6 / -64 | 235.0 / 6 / -1020 | 244.8 / 7 / -1031 |
+| XMXS w=4 instead of w=1 | 113.6 / 2 / 0 | 263.3 / 5 / -216 | 180.2 / 6 / -583 |
+| no G pull-up, X pull-down only | 125.5 / 5 / 0 | 164.1 / 11 / -353 | 126.1 / 47 / 0 |
+| no clamp | 488.6 / 1 / -95 | 205.7 / 1 / 0 | 462.6 / 1 / 0 |
 
-Neither change is kept. The clamp needs to change its behaviour. Either its correction of X
-must reach Cx, so that G does not return to the loaded level when the clamp lets go, or it
-must act in proportion to the slope rather than switching G between about 1.0 V and VIN. The
-level qualifier also needs a faster view of VOUT than FB gives it. That is still open, with
-its figures in signoff/pending under crossing-release-peak.
+Each cell gives the peak above 1.2 V in mV, the firings, and the low against 1.2 V in mV.
+
+Without the clamp the peaks reach 490 mV, so it is needed. Without the G pull-up every peak
+is under 180 mV at this crossing, but the clamp still chatters and VOUT falls 353 mV below its
+level in the release to 0.1 mA, which no row reads because regulate judges settled levels
+and peaks only. None of these changes is kept.
+
+The clamp needs a different action rather than new sizes. Either its correction of X must
+reach Cx, so that G does not return to the loaded level when the clamp lets go, or it must act
+in proportion to the slope instead of switching G between about 1.0 V and VIN. The level
+qualifier also needs a faster view of VOUT than FB gives it. This is still open, with its
+figures in signoff/pending under crossing-release-peak.
