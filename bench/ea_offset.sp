@@ -28,16 +28,18 @@ CCMP cmp 0 14.5p
 
 .control
 set num_threads=1
+option klu
 save v(fb) v(vref) v(x)
-* At ss_cold the average over a period is within 3 uV of its final value by 70 us (extracted, sample 1)
+* At ss_cold sample 2 the average over a period is within 30 uV of its final value by 70 us
+* and within 10 uV by 80 us (extracted).
 set tmax = 100n
 if $?halfstep
   set tmax = 50n
 end
-tran 20n 120u 0 $tmax
+tran 20n 100u 0 $tmax
 let diff = v(fb) - v(vref)
-meas tran offset avg diff from=80u to=120u
-meas tran early avg diff from=40u to=80u
+meas tran offset avg diff from=80u to=100u
+meas tran early avg diff from=60u to=80u
 let offset_mv = offset*1000
 let drift_uv = (offset - early)*1e6
 echo "offset_mv = $&offset_mv"

@@ -10,31 +10,36 @@ ILOAD vout 0 PWL(0 0 80u 0 85u 100u)
 .control
 set num_threads=1
 set xtrtol=7
+option klu
 set tmax = 200n
 if $?halfstep
   set tmax = 100n
 end
 save v(vout) v(xldo.boost) v(vin)
-tran 50n 250u 0 $tmax
+tran 50n 220u 0 $tmax
 
 * A stopped run would leave the measures on their old values.
 let t_end = time[length(time)-1]
-if t_end < 249.9u
+if t_end < 219.9u
   echo "run stopped at $&t_end s, no error figure"
   quit
 end
 
-* four whole chopping periods, 60 us after boost falls at ss_cold
-* Boost falls near 150 us at ss_cold and moves VOUT by up to 5 mV for 40 us at 1.45 V, so the
-* window waits for it and the run gives no figure if boost is still high.
+* two whole chopping periods, five loop time constants after the latest boost allowed
+* Boost falls at 145 us at ss_cold and 1.45 V and moves VOUT by up to 5 mV, so the run gives
+* no figure if boost is still high at 160 us.
 meas tran boost_v find v(xldo.boost) at=160u
 let boost_ratio = boost_v/v(vin)[0]
 if boost_ratio > 0.5
   echo "boost still high at 160 us, no error figure"
   quit
 end
-meas tran vout_avg avg v(vout) from=210u to=250u
-meas tran first_half avg v(vout) from=210u to=230u
+let boost_level = v(xldo.boost)/v(vin)
+meas tran boost_fall when boost_level=0.5 fall=1
+let boost_fall_us = boost_fall*1e6
+echo "boost_fall_us = $&boost_fall_us"
+meas tran vout_avg avg v(vout) from=200u to=220u
+meas tran first_half avg v(vout) from=200u to=210u
 let error = (vout_avg - 1.2)*1e3
 let drift = (vout_avg - first_half)*2e3
 echo "error_mv = $&error"

@@ -13,29 +13,30 @@ ILOAD vout 0 PWL(0 0 80u 0 85u 100u)
 .control
 set num_threads=1
 set xtrtol=7
+option klu
 set tmax = 200n
 if $?halfstep
   set tmax = 100n
 end
 save v(vout) v(xldo.boost) v(vin)
-tran 50n 250u 0 $tmax
+tran 50n 210u 0 $tmax
 
 * A stopped run would leave the measures on their old values.
 let t_end = time[length(time)-1]
-if t_end < 249.9u
+if t_end < 209.9u
   echo "run stopped at $&t_end s, no error figure"
   quit
 end
 
-* the chopped bench's window, 50 us after the clock stops
+* five loop time constants after the clock stops
 meas tran boost_v find v(xldo.boost) at=160u
 let boost_ratio = boost_v/v(vin)[0]
 if boost_ratio > 0.5
   echo "boost still high at 160 us, no error figure"
   quit
 end
-meas tran vout_avg avg v(vout) from=210u to=250u
-meas tran first_half avg v(vout) from=210u to=230u
+meas tran vout_avg avg v(vout) from=200u to=210u
+meas tran first_half avg v(vout) from=200u to=205u
 let error = (vout_avg - 1.2)*1e3
 let drift = (vout_avg - first_half)*2e3
 echo "error_mv = $&error"

@@ -10,6 +10,7 @@ ILOAD vout 0 PWL(0 0 80u 0 85u 50u)
 .control
 set num_threads=1
 set xtrtol=7
+option klu
 set tmax = 100n
 if $?halfstep
   set tmax = 50n

@@ -166,10 +166,27 @@ wall time of each run on the full machine, from its run folder:
 | iq | 1 | 447 | 7 |
 | loadstep | 3 | 99 | 5 |
 
-Each sampled run starts the regulator from off and chops for 150 to 250 us before boost has
-fallen and the loop has settled, at about 100 time points per clock edge. The sign-off starts
-its runs in the order of the rows, so the long single runs of supply, regulate and range_change
-come last.
+Each sampled run starts the regulator from off, because with EN high the operating-point
+search finds no solution (doc/failures/bench-settled-start.md). The logic is reset until the
+bias runs, so every run chops through twelve clock periods before boost falls (145 us at
+ss_cold) and then waits five loop time constants before it reads. A clock edge costs about 30
+time points at the default reltol and about 100 at 1e-4 (doc/convergence.md), and a chopped
+period about four times the Newton iterations of a held one. The sign-off starts its runs in the
+order of the rows, so the long single runs of supply, regulate and range_change come last.
+
+error, error_held, ripple and ea_offset now solve with KLU, and error, error_held and ea_offset
+read shorter windows (doc/convergence.md). One run of each before and after these changes, the
+two side by side on one core each, with the same figures:
+
+| Bench | Run | CPU seconds before | CPU seconds after |
+|---|---|---|---|
+| error | ss_cold, 1.45 V, sample 1 | 24.9 | 17.7 |
+| error_held | ss_cold, 1.45 V, sample 1 | 20.6 | 19.1 |
+| ripple | ss_cold, sample 1 | 76.9 | 60.3 |
+| ea_offset | ss_cold, sample 2 | 19.6 | 8.9 |
+
+Scaled to the runs of the clean-clone table above, the four benches come to about 255 of their
+340 CPU-minutes, still short of the third that a 25-minute run needs.
 
 `make demo` in the clean clone of 600fa75 stopped after 2 min 21 s on one core without its figures (signoff/pending, key demo).
 

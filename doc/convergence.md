@@ -7,7 +7,9 @@ step. We check each bench once at tt and at ss_cold against two tighter runs: re
 times tighter, and separately a halved maximum step. A bench counts as converged when each
 of the two moves every figure by less than a tenth of its margin to the limit. Benches with
 mismatch rows use their first two samples, and error_held, which has no limit, is held to a
-tenth of output_error's 6 mV.
+tenth of output_error's 6 mV. error, error_held, ripple and ea_offset solve with ngspice's KLU
+solver (`option klu`). It gives the same figures as the default sparse solver in less CPU
+time, for example 60.3 s against 76.9 s for ripple at ss_cold, sample 1.
 
 The tighter runs use two small configurations that include signoff/aurel.toml and change one
 setting each. signoff/converge/reltol.toml adds `reltol=1e-4` to every deck and sets the
@@ -34,14 +36,15 @@ more after the last disturbance.
 
 | Bench | Range | Last disturbance | Read window |
 |---|---|---|---|
-| error | normal | boost falls near 150 us at ss_cold | 210 to 250 us |
-| error_held | normal | clock held in phase A from 160 us, once boost has fallen | 210 to 250 us |
+| error | normal | boost falls at 145 us at ss_cold, and the run checks it is low at 160 us | 200 to 220 us |
+| error_held | normal | clock held in phase A from 160 us, once boost has fallen | 200 to 210 us |
 | dropout | normal | 3 mA ramp ends at 85 us | 260 to 300 us |
 | loadstep | normal | 0.1 mA ramp ends at 85 us | 130 to 160 us before the step |
 | ripple | eco | boost ends at 136 us | each whole period from 247.5 to 277.5 us |
 | startup | eco | boost ends at 145 us | final level 320 to 360 us |
 | regulate | eco, then normal | each 10 us load edge | last 20 us of each level, 150 us (eco) or 50 us (normal) after the edge |
 | supply | eco | boost ends near 1.0 ms (ramp at ss_cold), 600 us (brown-out) and 350 us (late VREF) | 1.3 to 1.4 ms, 810 to 850 us and 520 to 560 us |
+| ea_offset | amplifier alone, normal | enable at 1 us, within 30 uV of the final level by 70 us at ss_cold | 80 to 100 us |
 
 error, error_held and dropout also print settle_drift_mv, the change of the level between the
 two halves of the window. It stayed within 0.25 mV in every run at tt and ss_cold once the
@@ -156,6 +159,70 @@ us (drift_uv), and the 80 to 120 us figure equals the one the earlier 200 us run
 to 200 us (-0.82 mV), so the window is settled. overload reads its recovery in whole chopping
 periods, which is why the three runs agree exactly.
 
+Fourth round, after error, error_held and ea_offset moved to shorter windows and the four
+sampled benches to the KLU solver (runs in /tmp/bench/conv, on the bench branch after 283e73e,
+with the commands above and `signoff/aurel_ea.toml`, `ea_reltol.toml` and `ea_halfstep.toml`
+for ea_offset). error and error_held ran at 1.45 V.
+
+| Bench | Corner | Figure | reltol | As set | reltol tighter | Half step | Tenth of margin | Converged |
+|---|---|---|---|---|---|---|---|---|
+| error | tt | error_mv sample 1 | 1e-3 | -0.374 | -0.374 (+0) | -0.374 (+0) | 0.563 | yes |
+| error | tt | error_mv sample 2 | 1e-3 | -0.525 | -0.484 (+0.041) | -0.524 (+0.001) | 0.548 | yes |
+| error | ss_cold | error_mv sample 1 | 1e-3 | -0.87 | -0.843 (+0.027) | -0.87 (+0) | 0.513 | yes |
+| error | ss_cold | error_mv sample 2 | 1e-3 | -2.06 | -2.058 (+0.002) | -2.099 (-0.039) | 0.394 | yes |
+| error_held | tt | error_mv sample 1 | 1e-3 | -5.71 | -5.71 (+0) | -5.71 (+0) | 0.6 | yes |
+| error_held | tt | error_mv sample 2 | 1e-3 | 1.803 | 1.803 (+0) | 1.803 (+0) | 0.6 | yes |
+| error_held | ss_cold | error_mv sample 1 | 1e-3 | -5.649 | -5.649 (+0) | -5.649 (+0) | 0.6 | yes |
+| error_held | ss_cold | error_mv sample 2 | 1e-3 | 0.597 | 0.597 (+0) | 0.597 (+0) | 0.6 | yes |
+| ripple | tt | ripple_mv sample 1 | 1e-4 | 2.343 | 2.328 (-0.015) | 2.325 (-0.018) | 1.27 | yes |
+| ripple | tt | ripple_mv sample 2 | 1e-4 | 3.703 | 3.703 (+0) | 3.698 (-0.005) | 1.13 | yes |
+| ripple | ss_cold | ripple_mv sample 1 | 1e-4 | 2.326 | 2.326 (+0) | 2.328 (+0.002) | 1.27 | yes |
+| ripple | ss_cold | ripple_mv sample 2 | 1e-4 | 3.708 | 3.707 (-0.001) | 3.715 (+0.007) | 1.13 | yes |
+| ea_offset | tt | offset_mv sample 1 | 1e-3 | 0.4636 | 0.4734 (+0.0097) | 0.4632 (-0.0004) | 0.05 | yes |
+| ea_offset | tt | offset_mv sample 2 | 1e-3 | 0.1453 | 0.1440 (-0.0013) | 0.1490 (+0.0037) | 0.05 | yes |
+| ea_offset | ss_cold | offset_mv sample 1 | 1e-3 | 0.0246 | 0.0444 (+0.0199) | 0.0238 (-0.0008) | 0.05 | yes |
+| ea_offset | ss_cold | offset_mv sample 2 | 1e-3 | -0.8287 | -0.8137 (+0.0150) | -0.8287 (+0) | 0.05 | yes |
+
+The same four samples at ss_cold and 1.45 V, before (283e73e, /tmp/bench/base) and after
+(/tmp/bench/after), with `signoff sim CONFIG BENCH --corner ss_cold --samples 4 --at vdd=1.45 -j 2`:
+
+| Bench | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Largest move | Bench time, -j 2 |
+|---|---|---|---|---|---|---|
+| error, before | -0.869 | -2.06 | -5.019 | 1.059 | | 53 s |
+| error, after | -0.87 | -2.06 | -5.023 | 1.061 | 0.004 mV | 43 s |
+| error_held, before | -5.649 | 0.598 | -13.719 | -1.434 | | 54 s |
+| error_held, after | -5.649 | 0.597 | -13.719 | -1.431 | 0.003 mV | 42 s |
+| ripple, before | 2.326 | 3.708 | 3.981 | 3.238 | | 170 s |
+| ripple, after | 2.326 | 3.708 | 3.963 | 3.24 | 0.018 mV | 132 s |
+| ea_offset, before | 0.0249 | -0.8265 | -2.1654 | 0.5183 | | 43 s |
+| ea_offset, after | 0.0246 | -0.8287 | -2.1682 | 0.5155 | 0.0028 mV | 21 s |
+
+The bench times were taken on a machine shared with other runs, so the CPU times of single
+runs side by side in the README are the better comparison. Boost fell at 145.04 us in all four
+error runs, 55 us before the window.
+
+## Time points at a clock edge
+
+A clock edge costs about 30 accepted time points at the default reltol and about 100 at
+1e-4, against 50 or 100 for the rest of the period at the step limit. A chopped period of
+error takes about 540 Newton iterations, four times as many as 10 us with the clock held. We saved every node of
+aurel_clk around one rising edge of ripple (ss_cold, sample 1, reltol 1e-4). The step is set
+inside aurel_clk, not by the 10 ns source edge.
+
+| Time after the source edge starts | Step | What moves |
+|---|---|---|
+| 0 to 8 ns | 0.6 to 2 ns | the source ramp and the Schmitt stack (sn_mid, sn_low) |
+| 8 to 10.5 ns | 0.01 to 0.5 ns | the Schmitt snap (sel_a, sel_b), the latch (a_nor, a_int), and a restart at the source's corner at 10 ns |
+| 10.5 to 27 ns | 0.1 to 1.7 ns | the long-channel delay stages (a_mid, a_late, b_int, b_mid, b_late) |
+| 27 to 36 ns | 0.25 to 0.8 ns | the output buffers and the chopper switches (p1, p1b, p2, p2b) |
+| 36 ns to 0.3 us | growing to the limit | the logic's clock buffer output (xctrl.n_00_) |
+
+xctrl.n_00_ drives only the XSPICE input bridge and has almost no capacitance, so the
+trapezoidal rule leaves it ringing by 20 to 45 mV around VIN at every step after each edge,
+which slows the growth of the step for about 0.2 us. Damping it with `xmu=0.4` cut the points
+of the ripple run by under 1%, so the benches keep the plain trapezoidal rule. Gear
+integration took 13109 time points for the same run against 9923.
+
 ## The supply bench
 
 supply moved from the transistor logic at reltol 1e-4 and trtol 1 to the XSPICE gates at the
@@ -201,4 +268,4 @@ Three figures of the first cut were read before the loop had settled.
   because boost falls inside the old window at ss_cold and moved VOUT by up to 5 mV at 1.45 V
   (doc/failures/bench-off-state-operating-point.md). error_held held its clock from the start,
   so the logic never counted and boost stayed high; it now runs the clock until 160 us, holds it
-  low from there, and reads the same window as error.
+  low from there, and reads 40 us after the clock stops.
