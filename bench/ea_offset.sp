@@ -3,6 +3,7 @@
 * the real bias and clocks. The offset is FB - VREF averaged over whole chopping periods.
 .include spice/aurel_bias.spice
 .include spice/aurel_clk.spice
+.include spice/aurel_fb.spice
 .include bench/sources.inc
 
 VIN vin 0 {vdd}
@@ -18,26 +19,29 @@ Xclk vin 0 clk bias_ok p1 p1b p2 p2b aurel_clk
 Xea vin 0 bias_ok vref fb x cmp p1 p1b p2 p2b vbp vcp vcn vbn strong aurel_ea
 
 * unity loop and the regulator's loads on X and CMP
+* aurel_fb itself gives Cc, Cx and the normal Rx, with its VOUT held at 1.2 V. Its own divider
+* tap is left unused: the loop closes through RFB.
 RFB x fb 250k
 CFB fb 0 15f
 XDRV nd x 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 VND nd 0 0.6
-CX x m 20p
-RX m 0 9k
-CCMP cmp 0 14.5p
+Xfb vout_held fb_unused cmp x vin 0 aurel_fb
+VOUTHELD vout_held 0 1.2
 
 .control
 set num_threads=1
+option klu
 save v(fb) v(vref) v(x)
-* At ss_cold the average over a period is within 3 uV of its final value by 70 us (extracted, sample 1)
+* At ss_cold sample 2 the average over a period is within 30 uV of its final value by 70 us
+* and within 10 uV by 80 us (extracted).
 set tmax = 100n
 if $?halfstep
   set tmax = 50n
 end
-tran 20n 120u 0 $tmax
+tran 20n 100u 0 $tmax
 let diff = v(fb) - v(vref)
-meas tran offset avg diff from=80u to=120u
-meas tran early avg diff from=40u to=80u
+meas tran offset avg diff from=80u to=100u
+meas tran early avg diff from=60u to=80u
 let offset_mv = offset*1000
 let drift_uv = (offset - early)*1e6
 echo "offset_mv = $&offset_mv"
