@@ -112,16 +112,18 @@ XMCX X vcn cas_x VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps
 XMCD mgate vcn CMP VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3 units at 0.3 uA
 
 * PMOS cascode gate from a replica
-* The replica's resistor drop sets the mirror's headroom (leg resistor plus Vsd), about 0.27 V at
-* ss_cold. Both are poly over a PTAT current, so the headroom follows the mirror's UT across corners.
+* The replica's resistor drop sets the mirror's headroom (leg resistor plus Vsd). Both are poly
+* over a PTAT current, so the headroom follows the mirror's UT across corners. The drop trades
+* the mirror legs' room at ss_cold against the diode-side cascode's at ff_hot
+* (doc/failures/ea-mirror-headroom.md).
 XRPF vcp_l vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit, Iu in eco, 5 Iu in normal
 XRPD vcp_l vcp_l rps VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a third of the cascode at a third of its current
-XRP1 rps rps1 VSS sky130_fd_pr__res_high_po w=0.35 l=920  $ five segments, 4.5 MOhm in eco
-XRP2 rps1 rps2 VSS sky130_fd_pr__res_high_po w=0.35 l=920
-XRP3 rps2 rps3 VSS sky130_fd_pr__res_high_po w=0.35 l=920
-XRP4 rps3 rps4 VSS sky130_fd_pr__res_high_po w=0.35 l=920
-XRP5 rps4 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=920
-XRPSW rps1 strong_b VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few kOhm against 4.5 MOhm, a fifth in normal
+XRP1 rps rps1 VSS sky130_fd_pr__res_high_po w=0.35 l=994  $ five segments, 4.9 MOhm in eco; 920 um left the mirror legs near triode at ss_cold
+XRP2 rps1 rps2 VSS sky130_fd_pr__res_high_po w=0.35 l=994
+XRP3 rps2 rps3 VSS sky130_fd_pr__res_high_po w=0.35 l=994
+XRP4 rps3 rps4 VSS sky130_fd_pr__res_high_po w=0.35 l=994
+XRP5 rps4 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=994
+XRPSW rps1 strong_b VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few kOhm against 4.9 MOhm, a fifth in normal
 XCCP vcp_l VIN sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ about 1 pF, on VIN so the gate follows the supply
 XRPOFF vcp_l EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
