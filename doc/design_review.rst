@@ -211,3 +211,13 @@ README's results table, with the run that made them.
      - degrades confidence
      - Open. ctrl_count and iq keep the transistor logic.
      - ctrl_count at every corner
+   * - R29
+     - With the drawn amplifier extracted, the local loop through Cc kept a flat gain of about Rx times the driver's gain above Cx's corner and crossed near 10 MHz at 3 mA, among the amplifier's wiring poles: 2.9 deg at tt. (clean-clone CI run of 600fa75)
+     - blocks (normal range rings at full load)
+     - Rx back to 34 kOhm in eco and 4.8 kOhm in normal (doc/failures/ea-layout-local-loop.md).
+     - loop bench at every corner, ripple_normal, regulate
+   * - R30
+     - At ss_cold and 1.45 V the amplifier's mirror legs sat at the edge of triode, so the PMOS cascodes' mismatch reached X unchopped: output_error -6.17 mV. (clean-clone CI run of 600fa75)
+     - blocks (output error)
+     - Replica segments 8% longer (doc/failures/ea-mirror-headroom.md). A headroom that follows the legs' saturation voltage is still open for ea_offset.
+     - error and ea_offset at every corner
