@@ -154,48 +154,104 @@ Xno3n normal nro_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.12
 Xno3p normal nro_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcno normal VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF
 
-* 4x legs switched at their drains
-* The legs' gates stay on the core. Switching the gate lines instead dumped their charge
-* into vp and vn at each range change, and at ss_cold that stopped the core.
-* vbn branch
-Xbn1 vbn vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
-Xbn4a bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xbn1, normal only
-Xbn4b bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbn4c bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbn4d bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbn4sw vbn strong bn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, a gate
-Xbn4swp vbn strong_b bn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the NMOS half is nearly off at ss_cold
-Xbnd vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit sink
-Xbnoff vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bias lines, eco and normal levels held apart
+* vbn, vcn and vbp each switch between two diodes that stay biased in both ranges, one at
+* the eco density and one at five times it, so a line takes its new level within a few
+* nanoseconds of strong, as the amplifier's legs do. Lines that moved through their own
+* diode took 1 to 2 us, and the amplifier's cascodes and tail lagged its legs.
+* The normal diodes are five units in series on one unit of current, the same density as
+* five units into one diode for a fifth of the current.
 
-* vcn branch
-* The replica cascode sits on Rcn, three times the core resistor, so its source rests at three times the
-* core PTAT drop (0.21 V, 0.15 V at ss_cold). In normal the lower four fifths are shorted to keep it at 5 Iu.
-Xcn1 vcn vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
-Xcn4a cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xcn1, normal only
-Xcn4b cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcn4c cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcn4d cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcn4sw vcn strong cn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, a gate
-Xcn4swp vcn strong_b cn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the NMOS half is nearly off at ss_cold
-Xcnd vcn vcn scn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit cascode
+* vbn levels
+Xbne vbn_e vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
+Xbnde vbn_e vbn_e VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit sink
+Xbnn vbn_n vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
+Xbndn1 vbn_n vbn_n bnn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ five unit sinks in series
+Xbndn2 bnn1 vbn_n bnn2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbndn3 bnn2 vbn_n bnn3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbndn4 bnn3 vbn_n bnn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbndn5 bnn4 vbn_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbneoff vbn_e en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbnnoff vbn_n en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* vcn levels
+* Each replica cascode sits on Rcn, three times the core resistor, so its source rests at
+* three times the core PTAT drop (0.21 V, 0.15 V at ss_cold) in both ranges.
+Xcne vcn_e vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
+Xcnde vcn_e vcn_e scn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the unit cascode
 Xrcn1 scn scn1 VSS sky130_fd_pr__res_high_po w=0.35 l=468
 Xrcn2 scn1 scn2 VSS sky130_fd_pr__res_high_po w=0.35 l=468
 Xrcn3 scn2 scn3 VSS sky130_fd_pr__res_high_po w=0.35 l=468
 Xrcn4 scn3 scn4 VSS sky130_fd_pr__res_high_po w=0.35 l=468
 Xrcn5 scn4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=468
-Xcnsw scn1 strong VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few kOhm against 470k
-Xcnoff vcn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcnn vcn_n vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
+Xcndn1 vcn_n vcn_n cnn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ five unit cascodes in series
+Xcndn2 cnn1 vcn_n cnn2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcndn3 cnn2 vcn_n cnn3 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcndn4 cnn3 vcn_n cnn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcndn5 cnn4 vcn_n scnn VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrcnn1 scnn scnn1 VSS sky130_fd_pr__res_high_po w=0.35 l=468
+Xrcnn2 scnn1 scnn2 VSS sky130_fd_pr__res_high_po w=0.35 l=468
+Xrcnn3 scnn2 scnn3 VSS sky130_fd_pr__res_high_po w=0.35 l=468
+Xrcnn4 scnn3 scnn4 VSS sky130_fd_pr__res_high_po w=0.35 l=468
+Xrcnn5 scnn4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=468
+Xcneoff vcn_e en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcnnoff vcn_n en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* vbp branch
-Xbp1 vbp vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1x of Xm1
-Xbp4a bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four copies of Xbp1, normal only
+* vbp levels
+Xbpe vbp_e vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1x of Xm1
+Xbpde vbp_e vbp_e VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of the unit source
+Xbpn vbp_n vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1x of Xm1
+Xbpdn1 bpn1 vbp_n VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ five unit sources in series
+Xbpdn2 bpn2 vbp_n bpn1 VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbpdn3 bpn3 vbp_n bpn2 VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbpdn4 bpn4 vbp_n bpn3 VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbpdn5 vbp_n vbp_n bpn4 VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbpeoff vbp_e en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbpnoff vbp_n en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up help for the normal levels
+* One unit charges a normal level's 2 pF from the rail in 40 us at ss_cold, which held
+* bias_ok and the start-up back by 25 us. Until okr rises, four more units join each normal
+* level and all but one device of its stack (and of Rcn) are shorted, so it starts at five
+* units as before and sits at the same level when the help leaves.
+Xbn4a bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xbnn
+Xbn4b bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn4c bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn4d bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbn4sw vbn_n okr_b bn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbn4swp vbn_n okr bn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbnsh bnn1 okr_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kOhm, stack down to one device
+Xcn4a cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xcnn
+Xcn4b cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn4c cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn4d cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcn4sw vcn_n okr_b cn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcn4swp vcn_n okr cn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcnsh cnn1 okr_b scnn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack down to one device
+Xcnshr scnn1 okr_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ Rcn down to a fifth, a few kOhm against 470k
+Xbp4a bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four copies of Xbpn
 Xbp4b bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbp4c bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbp4d bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbp4sw vbp strong bp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leg switch, on in normal
-Xbpd vbp vbp VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of the unit source
-Xbpoff vbp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbp4sw vbp_n okr_b bp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbpsh bpn4 okr VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stack down to one device
+
+* line switches
+* Full gates, since vcn sits too close to VIN for an NMOS alone at ss_cold and 1.45 V. No DC
+* flows through them, so they are small to keep the charge they inject small.
+Xsbne vbn strong_b vbn_e VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsbnep vbn strong vbn_e VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsbnn vbn strong vbn_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsbnnp vbn strong_b vbn_n VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xscne vcn strong_b vcn_e VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xscnep vcn strong vcn_e VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xscnn vcn strong vcn_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xscnnp vcn strong_b vcn_n VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsbpe vbp strong_b vbp_e VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsbpep vbp strong vbp_e VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsbpn vbp strong vbp_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsbpnp vbp strong_b vbp_n VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcp branch
 * Same scheme from VIN. Rcp is 3.2 times the core resistor because the PMOS replica source
@@ -215,19 +271,25 @@ Xrcp5 scp4 VIN VSS sky130_fd_pr__res_high_po w=0.35 l=500
 Xcpsw scp1 strong_b VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few kOhm against 500k
 Xcpoff vcp en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* line capacitors
-* The idle legs' drains rest at a rail, and switching them in dumped that charge into the
-* lines (vcn 170 mV over its final level at tt), which drove the amplifier's cascodes hard and
-* lifted VOUT through Cc. About 2 pF on each line takes the charge and lets the line move to
-* its new level over about a microsecond.
-Xclbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-Xclcn vcn VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-Xclbp VIN vbp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* level capacitors
+* A line's own gate load shares its charge with the level it joins, so each level carries
+* about 2 pF, ten times the amplifier's load on vbp and vcn, to land the line within a tenth
+* of its step. The rest settles through the diode in under a microsecond.
+Xclbne vbn_e VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Xclbnn vbn_n VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Xclcne vcn_e VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Xclcnn vcn_n VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Xclbpe VIN vbp_e sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+Xclbpn VIN vbp_n sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* vcp keeps legs switched at their drains, and about 2 pF takes their charge.
 Xclcp VIN vcp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * wire estimates
 Cw_vp vp VSS 5f
 Cw_vn vn VSS 5f
+Cw_vbn vbn VSS 3f
+Cw_vcn vcn VSS 3f
+Cw_vbp vbp VSS 3f
 Cw_bn4 bn4 VSS 2f
 Cw_cn4 cn4 VSS 2f
 Cw_bp4 bp4 VSS 2f
@@ -239,6 +301,7 @@ Cw_range_b range_b VSS 2f
 Cw_nro nro VSS 2f
 Cw_nr nr VSS 3f
 Cw_scn scn VSS 3f
+Cw_scnn scnn VSS 3f
 Cw_scp scp VSS 3f
 
 .ends aurel_bias
