@@ -156,11 +156,12 @@ Xcno normal VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF
 
 * bias lines, eco and normal levels held apart
 * vbn, vcn and vbp each switch between two diodes that stay biased in both ranges, one at
-* the eco density and one at five times it, so a line takes its new level within a few
-* nanoseconds of strong, as the amplifier's legs do. Lines that moved through their own
-* diode took 1 to 2 us, and the amplifier's cascodes and tail lagged its legs.
-* The normal diodes are five units in series on one unit of current, the same density as
-* five units into one diode for a fifth of the current.
+* the eco density and one at five times it, so a line takes its new level within 50 ns of
+* strong, as the amplifier's legs do. Lines that moved through their own diode took 1 to 2 us,
+* and the amplifier's cascodes and tail lagged its legs (range_change, 130 mV at tt).
+* The normal diodes are five units in series on one unit of current, the density of five
+* units in one diode for a fifth of the current. A unit sink on vbn carries 5.4 times its
+* eco current at tt this way (biasstart), where the switched legs gave 4.8.
 
 * vbn levels
 Xbne vbn_e vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1x of Xm3
@@ -211,35 +212,43 @@ Xbpeoff vbp_e en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.
 Xbpnoff vbp_n en_i VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up help for the normal levels
-* One unit charges a normal level's 2 pF from the rail in 40 us at ss_cold, which held
-* bias_ok and the start-up back by 25 us. Until okr rises, four more units join each normal
-* level and all but one device of its stack (and of Rcn) are shorted, so it starts at five
-* units as before and sits at the same level when the help leaves.
+* While boost holds strong, four more units join each normal level and all but one device of
+* its stack (and of Rcn) are shorted, so the lines carry five units through one diode as they
+* did before the levels were split. One unit alone charged a normal level from the rail in
+* 40 us at ss_cold and held the start-up back by 25 us. Ending the help at okr instead left
+* the levels to settle on one unit after the core's first surge, and vcn woke the amplifier
+* 110 mV high (startup, ff_hot, 656 mV of overshoot).
+Xhlpn1 help_b strong hlpn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhlpn2 hlpn boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhlpp1 help_b strong VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhlpp2 help_b boost VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xhlin help help_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhlip help help_b VIN VIN sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbn4a bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xbnn
 Xbn4b bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbn4c bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbn4d bn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbn4sw vbn_n okr_b bn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbn4swp vbn_n okr bn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbnsh bnn1 okr_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kOhm, stack down to one device
+Xbn4sw vbn_n help bn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbn4swp vbn_n help_b bn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbnsh bnn1 help VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kOhm, stack down to one device
 Xcn4a cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four copies of Xcnn
 Xcn4b cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcn4c cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcn4d cn4 vp VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcn4sw vcn_n okr_b cn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcn4swp vcn_n okr cn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcnsh cnn1 okr_b scnn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack down to one device
-Xcnshr scnn1 okr_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ Rcn down to a fifth, a few kOhm against 470k
+Xcn4sw vcn_n help cn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcn4swp vcn_n help_b cn4 VIN sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcnsh cnn1 help scnn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stack down to one device
+Xcnshr scnn1 help VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ Rcn down to a fifth, a few kOhm against 470k
 Xbp4a bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ four copies of Xbpn
 Xbp4b bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbp4c bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbp4d bp4 vn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbp4sw vbp_n okr_b bp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbpsh bpn4 okr VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stack down to one device
+Xbp4sw vbp_n help bp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbpsh bpn4 help_b VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stack down to one device
 
 * line switches
-* Full gates, since vcn sits too close to VIN for an NMOS alone at ss_cold and 1.45 V. No DC
-* flows through them, so they are small to keep the charge they inject small.
+* Low-Vt full gates: at ss_cold and 1.45 V both halves of a standard gate were off with the
+* line at 0.64 V, and vbn took 10 us to follow. No DC flows, so they stay small.
 Xsbne vbn strong_b vbn_e VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsbnep vbn strong vbn_e VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsbnn vbn strong vbn_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
