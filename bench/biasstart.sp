@@ -82,7 +82,7 @@ Rlb_nr1 vin_b lnr_b 1meg
 
 .control
 set num_threads=1
-save xa.nr xb.nr xc.nr ok_a ok_b ok_c normal_a i(Vmeas) i(Vunit) xa.scn xa.scp vbn_a vcp_a vbp_a vcn_a vin_a
+save xa.nr xb.nr xc.nr ok_a ok_b ok_c normal_a i(Vmeas) i(Vunit) xa.scn xa.scnn xa.scp vbn_a vcp_a vbp_a vcn_a vin_a
 save xd.nr vin_d vref_d xd.vlow xd.rlow ok_d @m.xa.xms.msky130_fd_pr__nfet_01v8[id] xa.det
 tran 20n 1.1m 0 100n
 
@@ -169,7 +169,7 @@ meas tran vbp_off find v(vbp_a) at=4.5u
 
 * cascode replica sources, eco then normal
 meas tran vcn_src_eco avg v(xa.scn) from=150u to=195u
-meas tran vcn_src_nrm avg v(xa.scn) from=350u to=395u
+meas tran vcn_src_nrm avg v(xa.scnn) from=350u to=395u
 meas tran scp_eco avg v(xa.scp) from=150u to=195u
 meas tran scp_nrm avg v(xa.scp) from=350u to=395u
 meas tran vdd_a avg v(vin_a) from=150u to=195u
