@@ -151,6 +151,9 @@ regulator's other rows on the same commit (runs in /tmp/me/conv2), and range_cha
 extracted amplifier and the driver's level trigger (runs in /tmp/me/conv3). range_change misses
 its 60 mV, so it has no margin to compare with, and its moves of about 1 mV are small beside the
 miss.
+Once aurel_bias's lines switched between two biased levels (commit f53204f), range_change
+read 51.5 mV at ff_hot and moved by 0.01 mV at half the step and by under 0.01 mV at reltol
+1e-5, against a tenth of its 8.5 mV margin.
 
 
 ea_offset's margin is taken against the row's 0.5 mV, since its samples sit on both sides of it.

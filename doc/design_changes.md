@@ -36,8 +36,10 @@ run that forced it.
   VREF port.
 - Every mirror on the PMOS core line is low-Vt, so the core keeps its current down to the
   monitor's threshold.
-- The bias lines carry about 2 pF of MIM each, and normal has a slow edge, so a range change
-  does not kick the cascodes.
+- vbp, vcn and vbn each switch between an eco level and a normal level that both stay biased
+  (one unit into one diode, or into five diodes in series), each held by 2 pF, through low-Vt
+  transmission gates on strong. A range change then lands the lines as fast as the amplifier's
+  legs switch (doc/failures/bias-range-line-lag.md).
 
 ## Driver (aurel_drv)
 

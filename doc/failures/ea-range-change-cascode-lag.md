@@ -1,6 +1,8 @@
 # aurel_ea: range change, legs that step against bias lines that glide
 
-Open. In the clean-clone CI run of c3876de, range_change read 79.6 to 100.6 mV at tt, ss_cold
+Fixed in aurel_bias, whose lines now switch between two levels that stay biased
+(doc/failures/bias-range-line-lag.md): range_change read 30.1, 28.0 and 51.5 mV at tt, ss_cold
+and ff_hot with both layouts extracted, one run a corner. In the clean-clone CI run of c3876de, range_change read 79.6 to 100.6 mV at tt, ss_cold
 and ff_hot (schematic) against 60 mV, where the first-cut amplifier read 25 mV.
 
 ## What happens
