@@ -68,6 +68,8 @@ def read_liberty(path, wanted):
             entry["storage"][key] = value
         elif kinds[-1] == "pin" and key in ("direction", "function"):
             entry["pins"].setdefault(stack[-1][1], {})[key] = value
+        elif kinds[-1] == "pin" and key == "capacitance":
+            entry["pins"].setdefault(stack[-1][1], {})[key] = float(value)
 
     missing = sorted(set(wanted) - set(cells))
     if missing:
@@ -218,6 +220,9 @@ def convert(netlist_text, cell_ports, liberty, source_name, module_name,
         ".subckt %s VIN VSS %s params: ready=0" % (module_name, " ".join(ports)),
     ]
     bridges_in, bridges_out = [], []
+    # pF of gate input pins on each digital net, so the transistor port cell that drives
+    # the net through a bridge sees the load that the gates would put on it
+    pin_load = {}
 
     for cell, name, pins in instances:
         if cell not in liberty:
@@ -262,6 +267,9 @@ def convert(netlist_text, cell_ports, liberty, source_name, module_name,
                 if pins.get(pin) is None:
                     raise NetlistError("%s (%s) leaves input %s unconnected" % (cell, name, pin))
                 wired[pin] = xspice.digital(pins[pin])
+                if "capacitance" not in view["pins"][pin]:
+                    raise NetlistError("%s has no capacitance on %s" % (cell, pin))
+                pin_load[wired[pin]] = pin_load.get(wired[pin], 0.0) + view["pins"][pin]["capacitance"]
         rise = ns(view["delays"].get("cell_rise", 0.0))
         fall = ns(view["delays"].get("cell_fall", 0.0))
         if view["storage"] is not None:
@@ -280,6 +288,8 @@ def convert(netlist_text, cell_ports, liberty, source_name, module_name,
     for index, (analog, digital) in enumerate(bridges_in):
         model = xspice.model("adc_bridge", in_low="{vdd/2}", in_high="{vdd/2}")
         lines.append("Abridge_in%d [%s] [%s] %s" % (index, analog, digital, model))
+        if pin_load.get(digital):
+            lines.append("Cload_in%d %s VSS %.4gp" % (index, analog, pin_load[digital]))
     for index, (digital, analog) in enumerate(bridges_out):
         model = xspice.model("dac_bridge", out_low="0", out_high="{vdd}", t_rise="100p", t_fall="100p")
         lines.append("Abridge_out%d [%s] [%s] %s" % (index, digital, analog, model))

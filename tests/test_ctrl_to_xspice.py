@@ -45,6 +45,10 @@ def test_padded_netlist_converts(tmp_path):
     # bridges at VIN levels on both sides of the port cells
     assert "Abridge_in0 [n_0_] [d_n_0_] adc_bridge_4" in lines
     assert "Abridge_out1 [d_boost_q] [boost_q] dac_bridge_5" in lines
+    # the port cells drive the gates' pin capacitance: both flops' CLK on n_0_,
+    # their RESET_B and SET_B on n_1_
+    assert "Cload_in0 n_0_ VSS 0.0037p" in lines
+    assert "Cload_in1 n_1_ VSS 0.0069p" in lines
     assert ".model dac_bridge_5 dac_bridge(out_high={vdd} out_low=0 t_fall=100p t_rise=100p)" in lines
 
 
@@ -121,3 +125,17 @@ def test_open_top_splits_the_loop(tmp_path):
     assert "Xea VIN VSS VREF FB X CMP aurel_ea" in lines
     assert "Xfb VOUT fb_div cmp_fb X normal VSS aurel_fb" in lines
     assert not any("aurel_ctrl" in line for line in lines)
+
+
+def test_pin_without_capacitance_fails(tmp_path):
+    liberty = tmp_path / "nocap.lib"
+    liberty.write_text((CASES / "ctrl_timing.lib").read_text().replace(
+        "capacitance : 0.0018;", "", 1))
+    output = tmp_path / "out.spice"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(CASES / "ctrl_padded.v"), str(output),
+         "--cells", str(CASES / "ctrl_cells.spice"), "--liberty", str(liberty)],
+        capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no capacitance on CLK" in result.stderr
+    assert not output.exists()

@@ -3,6 +3,7 @@ library ("ctrl_timing") {
     cell ("sky130_fd_sc_hd__clkbuf_1") {
         pin ("A") {
             direction : "input";
+            capacitance : 0.0015;
         }
         pin ("X") {
             direction : "output";
@@ -29,6 +30,7 @@ library ("ctrl_timing") {
     cell ("sky130_fd_sc_hd__buf_2") {
         pin ("A") {
             direction : "input";
+            capacitance : 0.0023;
         }
         pin ("X") {
             direction : "output";
@@ -55,9 +57,11 @@ library ("ctrl_timing") {
     cell ("sky130_fd_sc_hd__nand2_1") {
         pin ("A") {
             direction : "input";
+            capacitance : 0.0024;
         }
         pin ("B") {
             direction : "input";
+            capacitance : 0.0025;
         }
         pin ("Y") {
             direction : "output";
@@ -106,12 +110,15 @@ library ("ctrl_timing") {
         }
         pin ("CLK") {
             direction : "input";
+            capacitance : 0.0018;
         }
         pin ("D") {
             direction : "input";
+            capacitance : 0.0017;
         }
         pin ("RESET_B") {
             direction : "input";
+            capacitance : 0.0035;
         }
         pin ("Q") {
             direction : "output";
@@ -160,12 +167,15 @@ library ("ctrl_timing") {
         }
         pin ("CLK") {
             direction : "input";
+            capacitance : 0.0019;
         }
         pin ("D") {
             direction : "input";
+            capacitance : 0.0016;
         }
         pin ("SET_B") {
             direction : "input";
+            capacitance : 0.0034;
         }
         pin ("Q") {
             direction : "output";
