@@ -65,3 +65,28 @@ reach Cx, so that G does not return to the loaded level when the clamp lets go, 
 in proportion to the slope instead of switching G between about 1.0 V and VIN. The level
 qualifier also needs a faster view of VOUT than FB gives it. This is still open, with its
 figures in signoff/pending under crossing-release-peak.
+
+## Attempt: a clamp in proportion to the slope (not kept)
+
+We then built a clamp that acts in proportion to the slope. Four copies of the sense diode sank
+four times the sense current from a node p, and eight bias units sourced twice the sense bias
+for each copy back into it, so p's diode carried four times the part of Cs's current above the
+sense bias (nothing below about 8 mV/us of VOUT slope). From p one mirror pulled G up (1:4 in
+normal, 1:16 in eco) and another pulled X down through an NMOS diode (1:32 in normal, 1:16 in
+eco), so the charge taken from X stayed on Cx. The level trigger was removed, and the normal Cs
+units were held at a copy of the sense diode in eco so that the change to normal did not kick
+the sense. On short decks cut from the regulate runs it read, peak above 1.2 V and lowest point
+against it:
+
+| Case | Peak / low |
+|---|---|
+| ss, -40 C, 1.95 V (schematic), normal 3 to 0.1 mA | 77.2 / -0.4 mV |
+| same, normal 3 mA to none | 98.6 / -0.8 mV |
+| eco release at tt (both blocks extracted) | 137.4 / -0.5 mV |
+| eco release at ff_hot (both blocks extracted) | 171.9 / -2.5 mV |
+
+There was no trigger left to chatter. It was not kept: the startup bench at ff_hot (both blocks
+extracted, one run) read an overshoot of 60.02 mV against the specification's 60 mV (47.6 mV
+without the change), and the regulate, crossing, overload and range-change runs at the other
+corners were not completed, so release_peak over corners was not measured with it. The
+overshoot's cause was not diagnosed.
