@@ -124,8 +124,9 @@ spice/aurel_ldo.spice.
 
 ## Getting started
 
-The project needs ngspice, Yosys, GNU make, Python 3 and the `signoff` command on the PATH,
-and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the
+The project needs ngspice, Yosys, Icarus Verilog 13, OpenROAD, KLayout, GNU make, Python 3
+and the `signoff` command on the PATH, the SKY130 kit under `$PDK_ROOT` and
+OpenROAD-flow-scripts under `$FLOW_HOME`. `signoff` is the project's sign-off tool: it runs the
 benches at every corner and mismatch sample and judges each figure against the
 specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -192,14 +193,54 @@ Scaled to the runs of the clean-clone table above, the four benches come to abou
 `make demo` took 54 s on one core in a clean clone of 92e39ed under /tmp with an empty HOME,
 build included (`time make demo`), and printed its figures and plot from the schematic.
 
+## Logic checks
+
+Besides ctrl_count, which runs the logic as transistors, two command benches in
+signoff/aurel.toml check aurel_ctrl as logic:
+
+- ctrl_rtl (scripts/ctrl_rtl.py) runs bench/ctrl_tb.sv in Icarus Verilog 13 on the RTL and on the Yosys netlist with the kit's functional cell models, and compares both with the reference model in bench/ctrl_model.sv every half clock period.
+- ctrl_flow (scripts/ctrl_flow.py) takes the RTL through the stock OpenROAD-flow-scripts on sky130hd (flow/aurel_ctrl.mk, flow/aurel_ctrl.sdc), runs the flow's KLayout DRC on the GDS and reads the worst slack of each path group at each corner with flow/slack.tcl.
+
+The testbench counts to READY, drops bias_ok before boost ends, between boost and READY and
+after READY, and holds CLK low and high in mid-count and after READY, with and without a
+bias_ok drop while it is held. Its reset test starts from power-up with CLK low or high and
+bias_ok low or high, and the sequence starts from power-up too. An unknown output counts from
+the first time bias_ok is low. A gated clock pulse shorter than a quarter period is a
+mismatch, because a clock gate whose latch opens on the wrong level cuts the gated clock's
+last pulse short without changing any count.
+
+bias_ok has no timing relation to CLK. Its release passes the synchroniser, and every counter
+flop holds its reset value until run rises two edges later, so the SDC bounds the reset tree
+to 1 us instead of timing recovery against CLK. boost and READY are bounded to 1 us as well.
+OpenSTA times the gate's latch and AND with its clock-gating check. The flow repairs and
+times at the ss_n40C_1v44 and ff_n40C_1v95 libraries with a 5% derate, on OpenRCX
+parasitics of the routed layout.
+
+From commit 22a28fe, `signoff sim signoff/aurel.toml ctrl_rtl -j 1` and
+`NUM_CORES=2 signoff sim signoff/aurel.toml ctrl_flow -j 1` printed:
+
+| Bench | Figure | Value | Where it comes from |
+|---|---|---|---|
+| ctrl_rtl | failures | 0 | 919 checks on the RTL and 919 on the gate netlist |
+| ctrl_rtl | unknown_outputs | 0 | the same runs |
+| ctrl_flow | setup_slack_ns | 993.98 | slow corner, the 1 us bound on boost and READY |
+| ctrl_flow | hold_slack_ns | 0.167 | fast corner, READY's flop into the gate's latch |
+| ctrl_flow | violations | 0 | detailed-route DRC, antenna nets and KLayout DRC |
+
+The flow took 63 s on 2 cores. With NUM_CORES taken from nproc (8) it took 144 s while a CI
+run was loading the machine, with the same figures. The planted fault
+tests/faults/ctrl_ready_early.patch moves READY's compare one count early. signoff's fault
+check, run on 22a28fe with this fault alone, caught it with 346 failures in ctrl_rtl.
+
 ## Layout of the project
 
 | Folder | What it holds |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and aurel_ldo, which wires them |
 | rtl/ | aurel_ctrl, the start-up sequencer |
-| scripts/ | synthesis, the gate netlist typed out as SPICE, the logic's settled state, the demo |
-| bench/ | one ngspice deck a row of the specification, and block benches |
+| scripts/ | synthesis, the gate netlist typed out as SPICE, the logic's settled state, the logic's Icarus and flow benches, the demo |
+| bench/ | one ngspice deck a row of the specification, block benches, and the logic's Icarus testbench with its reference model |
+| flow/ | the logic's OpenROAD-flow-scripts configuration, SDC and slack report |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the project's own scripts and measurements, planted faults |
 | layout/ | the layout scripts of aurel_ea and aurel_fb (klayout.db), run by make into build/layout |
