@@ -93,7 +93,8 @@ def flow(folder, cores, *targets):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else Path(tempfile.mkdtemp(prefix="ctrl_flow_"))
     folder.mkdir(parents=True, exist_ok=True)
-    cores = int(os.environ.get("NUM_CORES") or os.cpu_count() or 1)
+    # The flow shares the machine with the sign-off's other runs, where more threads made it slower.
+    cores = int(os.environ.get("NUM_CORES") or min(2, os.cpu_count() or 1))
     reports = folder / "reports/sky130hd/aurel_ctrl/base"
     logs = folder / "logs/sky130hd/aurel_ctrl/base"
 
