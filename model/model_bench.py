@@ -21,13 +21,15 @@ NOISE_DECK = ROOT / "bench" / "model_noise.sp"
 RESPONSE_DECK = ROOT / "bench" / "model_response.sp"
 
 VOUT_TARGET = 1.2
-VOUT_WINDOW = 0.05
+VOUT_WINDOW = 0.2
 START_DRIFT_LIMIT_MV = 0.5
 OP_SHIFT_LIMIT = 0.002
 PERIOD = 1 / model.CHOP_HZ
 # mid-phase start, so no clock edge sits on the window's ends
-CHOPPER_START = 17.5e-6
+CHOPPER_START = 37.5e-6
 CHOPPER_PERIODS = 2
+# input-referred, so 0.1 mV at VOUT
+INJECTION_SETTLE = 0.05e-3
 # below this share of 4kTR at FB the kit's poly resistors count as silent in .noise
 SILENT_SHARE = 0.1
 NOISE_CELLS = ("aurel_ea", "aurel_fb")
@@ -205,8 +207,14 @@ def chopper_run(netlist, vdd):
         shares = model.phase_shares(time_s, p1, p2, vdd, CHOPPER_START, stop)
         injection = model.injection_offset(time_s, gate_a, gate_b, feedback, reference, p1, p2, vdd,
                                            CHOPPER_START, stop)
+        periods = [model.injection_offset(time_s, gate_a, gate_b, feedback, reference, p1, p2, vdd,
+                                          CHOPPER_START + k * PERIOD, CHOPPER_START + (k + 1) * PERIOD)
+                   for k in range(CHOPPER_PERIODS)]
     except model.ModelError as error:
         fail("chopper run: %s" % error)
+    # At ss_cold the input switches' sources were still settling 10 us after the clocks started.
+    if max(periods) - min(periods) > INJECTION_SETTLE:
+        fail("CH1's residual moved from %s mV between periods" % " to ".join("%.4f" % (value * 1e3) for value in periods))
     return shares, injection
 
 

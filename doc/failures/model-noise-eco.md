@@ -1,0 +1,16 @@
+# Regulator: eco output noise above the stretch row
+
+The model bench's first runs (extracted aurel_ea and aurel_fb, tree of commit 4ea77d7) read
+noise_uvrms of 133 and 144 uV at tt samples 1 and 2, 140 uV at tt with no mismatch and 129 uV at
+ss_cold sample 1, against the stretch row's 60 uV. The figure is the model's estimate from
+.noise with the chopper held (README, Model).
+
+Cause: the white part of the amplifier's noise. Referred to VREF it fits to about 450 nV/rtHz
+(tt, sample 1) and lies flat from the 1/f corner near 500 Hz up to the loop's crossover, so
+moving the 1/f part to 100 kHz removes little. The same sample, rerun outside the sign-off with
+the kit's poly resistors left silent, read 125 uV, so the 4kT/R that the bench adds across the
+resistors of aurel_ea and aurel_fb accounts for about 8 uV of the 133. The rest comes from the
+transistors, most likely the input pair and the folding sinks and mirror legs at their
+fractions of a microamp, which .noise does not split out here.
+
+No fix has been tried. The noise row is a stretch row and gates nothing.
