@@ -24,6 +24,8 @@ VOUT_TARGET = 1.2
 VOUT_WINDOW = 0.2
 START_DRIFT_LIMIT_MV = 0.5
 OP_SHIFT_LIMIT = 0.002
+# the eco start-up's phase A state, 5 us before its clock steps to phase B
+STATE_AT = 250e-6
 PERIOD = 1 / model.CHOP_HZ
 # mid-phase start, so no clock edge sits on the window's ends
 CHOPPER_START = 37.5e-6
@@ -172,18 +174,21 @@ def noisy_netlist(netlist, directory):
     return path, len(resistors)
 
 
-def read_raw_last(path):
-    """Names and the last row of an ASCII raw file."""
+def read_raw_row(path, at):
+    """Names and the row at time `at` of an ASCII raw file."""
     text = path.read_text()
     header, _, data = text.partition("Values:\n")
     count = int(re.search(r"No\. Variables:\s*(\d+)", header).group(1))
     names = [line.split()[1] for line in re.search(r"Variables:\n(.*)", header, re.S).group(1).splitlines()[:count]]
+    if names[0] != "time":
+        fail("%s does not start with time" % path.name)
     numbers = data.split()
     rows = len(numbers) // (count + 1)
-    if rows < 1:
-        fail("%s holds no point" % path.name)
-    last = numbers[(rows - 1) * (count + 1) + 1:rows * (count + 1)]
-    return names, [float(value) for value in last]
+    table = np.array(numbers[:rows * (count + 1)], dtype=float).reshape(rows, count + 1)[:, 1:]
+    index = np.argmin(np.abs(table[:, 0] - at))
+    if rows < 1 or abs(table[index, 0] - at) > 1e-9:
+        fail("%s holds no point at %g s" % (path.name, at))
+    return names, list(table[index])
 
 
 def error_runs(netlist):
@@ -243,9 +248,9 @@ def eco_runs(netlist, directory):
     raw = directory / "start.raw"
     if not raw.exists():
         fail("the start-up wrote no start.raw")
-    names, last = read_raw_last(raw)
+    names, state = read_raw_row(raw, STATE_AT)
     nodesets = []
-    for name, volts in zip(names, last):
+    for name, volts in zip(names, state):
         if name == "time" or "#" in name or name.startswith("i("):
             continue
         node = name[2:-1] if name.startswith("v(") else name

@@ -199,11 +199,13 @@ def test_kit_resistors_only_in_the_noise_cells():
         ("VOUT", "FB", "sky130_fd_pr__res_xhigh_po w=5.73 l=141.76")]
 
 
-def test_raw_last_row(tmp_path):
+def test_raw_row_at_a_time(tmp_path):
     raw = tmp_path / "start.raw"
-    raw.write_text("Title: x\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
-                   "Values:\n0\t0\n\t0.1\n1\t1e-6\n\t0.7\n")
-    assert model_bench.read_raw_last(raw) == (["time", "v(a)"], [1e-6, 0.7])
+    raw.write_text("Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+                   "Values:\n0\t0\n\t0.1\n1\t1e-6\n\t0.7\n2\t2e-6\n\t0.9\n")
+    assert model_bench.read_raw_row(raw, 1e-6) == (["time", "v(a)"], [1e-6, 0.7])
+    with pytest.raises(SystemExit):
+        model_bench.read_raw_row(raw, 1.5e-6)
 
 
 def test_garbled_wrdata_fails(tmp_path):
