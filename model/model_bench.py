@@ -25,7 +25,7 @@ VOUT_WINDOW = 0.2
 START_DRIFT_LIMIT_MV = 0.5
 OP_SHIFT_LIMIT = 0.002
 # the eco start-up's phase A state, 5 us before its clock steps to phase B
-STATE_AT = 250e-6
+STATE_AT = 350e-6
 PERIOD = 1 / model.CHOP_HZ
 # mid-phase start, so no clock edge sits on the window's ends
 CHOPPER_START = 37.5e-6
@@ -322,9 +322,10 @@ def main():
     print("model: " + model.NOISE_NOTE)
     print("model noise: 1/f fit %.4g V^2, white %.4g V^2/Hz at the input; divider %.4g kOhm at FB"
           % (noise["flicker"], noise["white"], thevenin / 1e3))
+    print("Figure from the transistors (chopped run of this session):")
+    print("transistor_error_mv = %.6f" % (chopped * 1e3))
     print("Figures from the model (Python model on block simulations at this corner and sample):")
     print("model_error_mv = %.6f" % (terms["predicted"] * 1e3))
-    print("transistor_error_mv = %.6f" % (chopped * 1e3))
     print("agreement_mv = %.6f" % abs(terms["predicted"] * 1e3 - chopped * 1e3))
     print("injection_mv = %.6f" % (terms["injection"] * 1e3))
     print("ripple_model_mv = %.6f" % (ripple * 1e3))
