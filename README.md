@@ -92,6 +92,71 @@ convergence of every chopped bench in doc/convergence.md.
 The plot is written by `make demo` (scripts/demo.py, schematic of every block, tt), here from
 its run in a clean clone of 92e39ed.
 
+## Model
+
+model/aurel_model.py (numpy, scipy) predicts what the transistor benches give slowly or not at
+all: each mismatch sample's chopped output error from its held errors, the eco ripple at the
+chopping frequency, and the eco output noise from 10 Hz to 100 kHz. The sign-off runs it as the
+command bench `model` (model/model_bench.py), which makes every parameter in the same run, at
+the same corner and for the same sample, and then prints the model's figures.
+
+| Parameter | Made by |
+|---|---|
+| Output error held in phase A, in phase B and chopped (normal, 100 uA) | bench/model_error.sp, one ngspice session, the three runs separated by alterparam and reset so they share one mismatch draw |
+| Time shares of phase A, phase B and the dead time, and CH1's residual | bench/model_chopper.sp, aurel_clk driving CH1 with VREF through 10 kOhm and 2 pF and FB on the divider, VOUT held at 1.2 V |
+| Eco output error held in each phase (50 uA) | bench/model_noise_start.sp, whose phase A state is the .nodeset of the next two decks |
+| Eco loop response from VREF to VOUT | bench/model_response.sp (.ac) |
+| Eco noise at VOUT and referred to VREF | bench/model_noise.sp (.noise, chopper held in phase A) |
+| Whether the kit's poly resistors make noise, and their values | bench/model_divider.sp, and a deck of one resistor of each kind |
+
+The chopped error is predicted as dA EA + dB EB + d0 (EA + EB)/2 - 2 Vch1, where EA and EB are
+the held errors, dA, dB and d0 the time shares, and Vch1 is CH1's charge injection and clock
+feedthrough as the input pair sees it once demodulated. The mean of the two held errors is the
+share that the chopper cannot remove, mostly the cascodes outside CH2 and CH3, which appear with
+the same sign in both phases. The ripple is the eco loop's steady-state answer to a square wave
+between the eco held errors, summed over odd harmonics.
+
+The noise is an estimate from .noise, because ngspice has no periodic noise analysis. We fit
+K/f + W to the input-referred density below 1 kHz, take the K/f part out and put it back at the
+odd harmonics of 100 kHz with weights (2/n pi)^2 on each side. Noise within 10 Hz of a harmonic
+counts as the chopping tone, so the integral stops at 99.99 kHz. The bodies of the kit's
+res_xhigh_po and res_high_po make no noise in .noise (the divider gives 0.1% of 4kTR at FB), so
+the noise decks add a 4kT/R current across every poly resistor of aurel_ea and aurel_fb, from a
+plain resistor of the same value through a transconductance of 1/R. Each run writes
+noise_density.csv (the output density the integral uses) and model_sample.csv (the held,
+chopped and predicted errors) to its run folder.
+
+The table below is from `signoff sim signoff/aurel.toml model --corner tt -j 1 --samples 2`
+and the same at ss_cold, on commit b26fc7f, with aurel_ea and aurel_fb extracted and the other
+blocks from their schematics. The held and chopped errors come from the transistors, and every
+other column from the model. The CPU column is the ngspice time of one run on one thread while
+a CI run shared the machine, of which the three regulator runs took 36 to 52 s.
+
+| Corner, sample | Held A, mV | Held B, mV | Chopped, mV | Model, mV | agreement_mv | ripple_model_mv | noise_uvrms | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| tt, no mismatch | 0.1840 | 0.1830 | 0.5240 | 0.185 | 0.339 | 0.00 | 140 | 69 |
+| tt, sample 1 | -7.0260 | 7.8200 | 0.7980 | 0.381 | 0.417 | 3.39 | 133 | 55 |
+| tt, sample 2 | 5.8520 | -5.4240 | 0.4420 | 0.231 | 0.211 | 4.09 | 144 | 59 |
+| ss_cold, no mismatch | -0.2610 | -0.2610 | -0.4410 | -0.205 | 0.236 | 0.00 | 136 | 56 |
+| ss_cold, sample 1 | -9.7110 | 8.6130 | -1.2110 | -0.509 | 0.702 | 2.81 | 129 | 62 |
+| ss_cold, sample 2 | 5.0450 | -6.1910 | -1.3220 | -0.325 | 0.997 | 2.15 | 157 | 65 |
+
+At ff_hot with no mismatch (`--corner ff_hot --samples 0`, same commit) the held errors are both
+1.525 mV and the chopped error 4.151 mV, so the model's 1.526 mV misses by 2.63 mV. The row
+model_agreement holds its 30 samples at tt only, where the misses above stay under 0.5 mV, but
+the specification asks the same of every sample. The ripple bench (`signoff sim
+signoff/aurel.toml ripple --corner tt -j 1 --samples 2`, schematic label as above) reads 4.26 and
+5.00 mV for the same two samples, so the model's ripple, which leaves out the spikes at the clock
+edges, reads 20% low there.
+
+The noise misses the stretch row's 60 uV. The amplifier's white noise referred to VREF fits to
+about 450 nV/rtHz at tt, and the resistor noise that the bench adds is about 8 uV of the 133 uV
+of sample 1 (doc/failures/model-noise-eco.md). With no mismatch the two held errors are equal,
+so the model's ripple is zero there. The chopping itself moves the error by 0.34 mV at tt and
+0.18 mV at ss_cold with no mismatch, which the CH1 term (0.002 mV at tt and
+0.06 mV at ss_cold) does not explain. The
+charge of CH2 and CH3 is not in the model yet.
+
 ## Layout
 
 | aurel_ea | aurel_fb |
@@ -201,6 +266,7 @@ build included (`time make demo`), and printed its figures and plot from the sch
 | scripts/ | synthesis, the gate netlist typed out as SPICE, the logic's settled state, the demo |
 | bench/ | one ngspice deck a row of the specification, and block benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| model/ | the Python model of errors, ripple and noise, and the model bench that feeds it |
 | tests/ | tests of the project's own scripts and measurements, planted faults |
 | layout/ | the layout scripts of aurel_ea and aurel_fb (klayout.db), run by make into build/layout |
 | doc/ | the design review table, a note on each design failure met, convergence, chopping and crossings tables |

@@ -1,9 +1,10 @@
 # Regulator: eco output noise above the stretch row
 
-The model bench's first runs (extracted aurel_ea and aurel_fb, tree of commit 4ea77d7) read
-noise_uvrms of 133 and 144 uV at tt samples 1 and 2, 140 uV at tt with no mismatch and 129 uV at
-ss_cold sample 1, against the stretch row's 60 uV. The figure is the model's estimate from
-.noise with the chopper held (README, Model).
+The model bench (extracted aurel_ea and aurel_fb, commit b26fc7f, `signoff sim
+signoff/aurel.toml model --samples 2` at tt and at ss_cold) reads noise_uvrms of 133 and 144 uV
+at tt samples 1 and 2 and 140 uV with no mismatch, and 129, 157 and 136 uV at ss_cold, against
+the stretch row's 60 uV. The figure is the model's estimate from .noise with the chopper held
+(README, Model).
 
 Cause: the white part of the amplifier's noise. Referred to VREF it fits to about 450 nV/rtHz
 (tt, sample 1) and lies flat from the 1/f corner near 500 Hz up to the loop's crossover, so
