@@ -109,6 +109,10 @@ the same corner and for the same sample, and then prints the model's figures.
 | Eco noise at VOUT and referred to VREF | bench/model_noise.sp (.noise, chopper held in phase A) |
 | Whether the kit's poly resistors make noise, and their values | bench/model_divider.sp, and a deck of one resistor of each kind |
 
+The three regulator runs share one mismatch draw: sample 1 at tt reads the same chopped
+(0.798 mV) and phase A (-7.026 mV) errors as `signoff sim signoff/aurel.toml error` and
+`error_held` with `--corner tt --samples 2 --at vdd=1.8` on commit 6584197.
+
 The chopped error is predicted as dA EA + dB EB + d0 (EA + EB)/2 - 2 Vch1, where EA and EB are
 the held errors, dA, dB and d0 the time shares, and Vch1 is CH1's charge injection and clock
 feedthrough as the input pair sees it once demodulated. The mean of the two held errors is the
