@@ -146,7 +146,9 @@ a CI run shared the machine, of which the three regulator runs took 36 to 52 s.
 | ss_cold, sample 2 | 5.0450 | -6.1910 | -1.3220 | -0.325 | 0.997 | 2.15 | 157 | 65 |
 
 At ff_hot with no mismatch (`--corner ff_hot --samples 0`, same commit) the held errors are both
-1.525 mV and the chopped error 4.151 mV, so the model's 1.526 mV misses by 2.63 mV. The row
+1.525 mV and the chopped error 4.151 mV, so the model's 1.526 mV misses by 2.63 mV. With the
+schematic amplifier in its place (outside the sign-off) the miss is 0.65 mV, so most of it comes
+with the drawn amplifier's wiring, which couples the clocks into nodes other than CH1's. The row
 model_agreement holds its 30 samples at tt only, where the misses above stay under 0.5 mV, but
 the specification asks the same of every sample. The ripple bench (`signoff sim
 signoff/aurel.toml ripple --corner tt -j 1 --samples 2`, schematic label as above) reads 4.26 and
