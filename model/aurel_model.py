@@ -29,13 +29,11 @@ def _finite(name, values):
     return array
 
 
-def whole_periods(time, period, start, count):
-    """Mask of the samples inside `count` whole periods from `start`."""
+def check_window(time, start, stop):
+    """Fail unless the waveform covers [start, stop]."""
     time = _finite("time", time)
-    stop = start + count * period
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise ModelError("the waveform does not cover %g to %g s" % (start, stop))
-    return (time >= start) & (time <= stop), stop
 
 
 def period_average(time, values, start, stop):

@@ -208,7 +208,7 @@ def chopper_run(netlist, vdd):
     time_s, (gate_a, gate_b, feedback, reference, p1, p2) = columns(directory / "chopper.txt", 6)
     stop = CHOPPER_START + CHOPPER_PERIODS * PERIOD
     try:
-        model.whole_periods(time_s, PERIOD, CHOPPER_START, CHOPPER_PERIODS)
+        model.check_window(time_s, CHOPPER_START, stop)
         shares = model.phase_shares(time_s, p1, p2, vdd, CHOPPER_START, stop)
         injection = model.injection_offset(time_s, gate_a, gate_b, feedback, reference, p1, p2, vdd,
                                            CHOPPER_START, stop)

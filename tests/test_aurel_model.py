@@ -94,7 +94,7 @@ def test_overlapping_clocks_fail():
 def test_window_past_the_waveform_fails():
     time, p1, p2 = clocks(periods=2)
     with pytest.raises(model.ModelError):
-        model.whole_periods(time, PERIOD, 0, 4)
+        model.check_window(time, 0, 4 * PERIOD)
 
 
 def test_garbled_waveform_fails():
