@@ -66,46 +66,51 @@ def phase_shares(time, p1, p2, vdd, start, stop):
     return share_a, share_b, 1.0 - share_a - share_b
 
 
-def injection_offset(time, gate_a, gate_b, feedback, reference, p1, p2, vdd, start, stop):
-    """Input-referred residual of CH1: charge injection and clock feedthrough seen by the pair.
+def chopper_answer(held_a, held_b, share_a, share_b):
+    """What an ideal chopper makes of the errors held in each phase.
 
-    The pair sees gate_a - gate_b, which CH2 demodulates with the phase sign. A static
-    difference of FB and VREF comes through demodulated in both phases alike and is taken out,
-    so what is left comes from the switching alone.
-    """
-    time = _finite("time", time)
-    sign = phase_sign(p1, p2, vdd)
-    differential = _finite("gate_a", gate_a) - _finite("gate_b", gate_b)
-    demodulated = period_average(time, sign * differential, start, stop)
-    static = period_average(time, _finite("FB", feedback) - _finite("VREF", reference), start, stop)
-    share_a, share_b, _ = phase_shares(time, p1, p2, vdd, start, stop)
-    return demodulated - (share_a + share_b) * static
-
-
-def chopped_error(held_a, held_b, share_a, share_b, injection):
-    """Chopped output error from the held errors and the chopper's residual terms.
-
-    held_a, held_b: output error held in each phase (V). share_a, share_b: time shares of the
-    phases, the rest being dead time, in which CH2 and CH3 overlap and the input stage drops
-    out, so only the unchopped share (the mean of the held errors) acts. injection: CH1's
-    input-referred residual (V), which the loop cancels at FB, so VOUT moves by -2 times it.
+    Each phase counts for its time share. In the dead time CH2 and CH3 overlap and the input
+    stage drops out, so only the unchopped share (the mean of the held errors) acts.
     """
     for name, value in (("held_a", held_a), ("held_b", held_b), ("share_a", share_a),
-                        ("share_b", share_b), ("injection", injection)):
+                        ("share_b", share_b)):
         _finite(name, value)
     dead = 1.0 - share_a - share_b
     if share_a <= 0 or share_b <= 0 or dead < 0:
         raise ModelError("phase shares %g and %g are not shares of one period" % (share_a, share_b))
-    unchopped = (held_a + held_b) / 2
+    return share_a * held_a + share_b * held_b + dead * (held_a + held_b) / 2
+
+
+def chopper_residual(chopped, held_a, held_b, share_a, share_b):
+    """The amplifier's chopped offset less the ideal chopper's answer to its held offsets.
+
+    This is what the switching itself adds: charge injection, clock feedthrough and the
+    currents pumped into the sources, as the amplifier block gives them in its unity loop.
+    With equal phase shares the answer is the mean of the held offsets.
+    """
+    _finite("chopped", chopped)
+    return chopped - chopper_answer(held_a, held_b, share_a, share_b)
+
+
+def chopped_error(held_a, held_b, share_a, share_b, residual):
+    """Chopped output error from the held errors and the amplifier's chopping residual.
+
+    held_a, held_b: output error held in each phase (V). share_a, share_b: time shares of the
+    phases. residual: the amplifier's input-referred chopping residual (V), which reaches VOUT
+    through the divider's gain.
+    """
+    _finite("residual", residual)
+    share_a_term = share_a * held_a
+    share_b_term = share_b * held_b
     terms = {
-        "phase_a": share_a * held_a,
-        "phase_b": share_b * held_b,
-        "dead_time": dead * unchopped,
-        "injection": -DIVIDER_GAIN * injection,
+        "phase_a": share_a_term,
+        "phase_b": share_b_term,
+        "dead_time": chopper_answer(held_a, held_b, share_a, share_b) - share_a_term - share_b_term,
+        "residual": DIVIDER_GAIN * residual,
     }
     terms["predicted"] = sum(terms.values())
     # the same sum split the other way, for the report
-    terms["unchopped"] = unchopped
+    terms["unchopped"] = (held_a + held_b) / 2
     terms["duty"] = (share_a - share_b) / 2 * (held_a - held_b)
     return terms
 

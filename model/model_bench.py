@@ -14,7 +14,7 @@ import aurel_model as model  # noqa: E402
 
 ROOT = Path.cwd()
 ERROR_DECK = ROOT / "bench" / "model_error.sp"
-CHOPPER_DECK = ROOT / "bench" / "model_chopper.sp"
+AMPLIFIER_DECK = ROOT / "bench" / "model_amplifier.sp"
 DIVIDER_DECK = ROOT / "bench" / "model_divider.sp"
 START_DECK = ROOT / "bench" / "model_noise_start.sp"
 NOISE_DECK = ROOT / "bench" / "model_noise.sp"
@@ -27,11 +27,11 @@ OP_SHIFT_LIMIT = 0.002
 # the eco start-up's phase A state, 5 us before its clock steps to phase B
 STATE_AT = 350e-6
 PERIOD = 1 / model.CHOP_HZ
-# mid-phase start, so no clock edge sits on the window's ends
-CHOPPER_START = 37.5e-6
-CHOPPER_PERIODS = 2
+# the amplifier deck's window, two whole periods once settled
+AMPLIFIER_START = 160e-6
+AMPLIFIER_STOP = 180e-6
 # input-referred, so 0.1 mV at VOUT
-INJECTION_SETTLE = 0.05e-3
+AMPLIFIER_SETTLE_MV = 0.05
 # below this share of 4kTR at FB the kit's poly resistors count as silent in .noise
 SILENT_SHARE = 0.1
 NOISE_CELLS = ("aurel_ea", "aurel_fb")
@@ -202,25 +202,25 @@ def error_runs(netlist):
     return figures
 
 
-def chopper_run(netlist, vdd):
-    run(write_deck("chopper.sp", CHOPPER_DECK, netlist), ["chopper_done"])
-    directory = Path(os.environ["SIGNOFF_DIR"])
-    time_s, (gate_a, gate_b, feedback, reference, p1, p2) = columns(directory / "chopper.txt", 6)
-    stop = CHOPPER_START + CHOPPER_PERIODS * PERIOD
+def amplifier_run(netlist, vdd):
+    """The amplifier block's chopped and held offsets, its phase shares and its chopping residual."""
+    wanted = []
+    for run_name in ("chopped", "held_a", "held_b"):
+        wanted += ["amp_%s_mv" % run_name, "amp_drift_%s_mv" % run_name, "amp_fb_%s_mv" % run_name]
+    figures = run(write_deck("amplifier.sp", AMPLIFIER_DECK, netlist), wanted)
+    for run_name in ("chopped", "held_a", "held_b"):
+        if abs(figures["amp_drift_%s_mv" % run_name]) > AMPLIFIER_SETTLE_MV:
+            fail("the amplifier's %s offset still moved %.4f mV in its last 20 us"
+                 % (run_name.replace("_", " "), figures["amp_drift_%s_mv" % run_name]))
+    time_s, (p1, p2) = columns(Path(os.environ["SIGNOFF_DIR"]) / "amplifier_clocks.txt", 2)
     try:
-        model.check_window(time_s, CHOPPER_START, stop)
-        shares = model.phase_shares(time_s, p1, p2, vdd, CHOPPER_START, stop)
-        injection = model.injection_offset(time_s, gate_a, gate_b, feedback, reference, p1, p2, vdd,
-                                           CHOPPER_START, stop)
-        periods = [model.injection_offset(time_s, gate_a, gate_b, feedback, reference, p1, p2, vdd,
-                                          CHOPPER_START + k * PERIOD, CHOPPER_START + (k + 1) * PERIOD)
-                   for k in range(CHOPPER_PERIODS)]
+        model.check_window(time_s, AMPLIFIER_START, AMPLIFIER_STOP)
+        shares = model.phase_shares(time_s, p1, p2, vdd, AMPLIFIER_START, AMPLIFIER_STOP)
+        residual = model.chopper_residual(figures["amp_chopped_mv"] * 1e-3, figures["amp_held_a_mv"] * 1e-3,
+                                          figures["amp_held_b_mv"] * 1e-3, shares[0], shares[1])
     except model.ModelError as error:
-        fail("chopper run: %s" % error)
-    # At ss_cold the input switches' sources were still settling 10 us after the clocks started.
-    if max(periods) - min(periods) > INJECTION_SETTLE:
-        fail("CH1's residual moved from %s mV between periods" % " to ".join("%.4f" % (value * 1e3) for value in periods))
-    return shares, injection
+        fail("amplifier run: %s" % error)
+    return shares, residual, figures
 
 
 def divider_silent(netlist, temp):
@@ -287,7 +287,7 @@ def main():
     chopped = errors["error_chopped_mv"] * 1e-3
 
     # block runs
-    (share_a, share_b, dead), injection = chopper_run(netlist, vdd)
+    (share_a, share_b, dead), residual, amplifier = amplifier_run(netlist, vdd)
     silent, thevenin, share = divider_silent(netlist, temp)
     noise_netlist = netlist
     if silent:
@@ -299,7 +299,7 @@ def main():
 
     # the model
     try:
-        terms = model.chopped_error(held_a, held_b, share_a, share_b, injection)
+        terms = model.chopped_error(held_a, held_b, share_a, share_b, residual)
         ripple = model.ripple_pp(eco_a, eco_b, response_frequency, response)
         noise = model.output_noise(frequency, input_density, output_density)
     except model.ModelError as error:
@@ -314,10 +314,14 @@ def main():
 
     print("transistors, normal range, 100 uA: held A %.4f mV, held B %.4f mV, chopped %.4f mV"
           % (held_a * 1e3, held_b * 1e3, chopped * 1e3))
-    print("model terms: phase A %.4f mV, phase B %.4f mV, dead time %.4f mV, CH1 injection %.4f mV "
+    print("amplifier block, unity loop, on X: held A %.4f mV, held B %.4f mV, chopped %.4f mV "
+          "(FB against VREF %.4f, %.4f and %.4f mV)"
+          % (amplifier["amp_held_a_mv"], amplifier["amp_held_b_mv"], amplifier["amp_chopped_mv"],
+             amplifier["amp_fb_held_a_mv"], amplifier["amp_fb_held_b_mv"], amplifier["amp_fb_chopped_mv"]))
+    print("model terms: phase A %.4f mV, phase B %.4f mV, dead time %.4f mV, chopping residual %.4f mV "
           "(unchopped share %.4f mV, duty %.4f mV; shares %.5f, %.5f, %.5f)"
           % (terms["phase_a"] * 1e3, terms["phase_b"] * 1e3, terms["dead_time"] * 1e3,
-             terms["injection"] * 1e3, terms["unchopped"] * 1e3, terms["duty"] * 1e3, share_a, share_b, dead))
+             terms["residual"] * 1e3, terms["unchopped"] * 1e3, terms["duty"] * 1e3, share_a, share_b, dead))
     print("model, eco at 50 uA: held A %.4f mV, held B %.4f mV" % (eco_a * 1e3, eco_b * 1e3))
     print("model: " + model.NOISE_NOTE)
     print("model noise: 1/f fit %.4g V^2, white %.4g V^2/Hz at the input; divider %.4g kOhm at FB"
@@ -327,7 +331,7 @@ def main():
     print("Figures from the model (Python model on block simulations at this corner and sample):")
     print("model_error_mv = %.6f" % (terms["predicted"] * 1e3))
     print("agreement_mv = %.6f" % abs(terms["predicted"] * 1e3 - chopped * 1e3))
-    print("injection_mv = %.6f" % (terms["injection"] * 1e3))
+    print("residual_mv = %.6f" % (terms["residual"] * 1e3))
     print("ripple_model_mv = %.6f" % (ripple * 1e3))
     print("noise_uvrms = %.6f" % (noise["rms"] * 1e6))
 

@@ -25,9 +25,9 @@ def clocks(share_a=0.49, share_b=0.49, periods=4, points=20000):
 
 def test_chopped_error_known_sum():
     terms = model.chopped_error(10e-3, -6e-3, 0.49, 0.49, 0.1e-3)
-    # 0.49*10 - 0.49*6 + 0.02*2 - 2*0.1 mV
-    assert terms["predicted"] == pytest.approx(1.8e-3, abs=1e-9)
-    assert terms["injection"] == pytest.approx(-0.2e-3)
+    # 0.49*10 - 0.49*6 + 0.02*2 + 2*0.1 mV
+    assert terms["predicted"] == pytest.approx(2.2e-3, abs=1e-9)
+    assert terms["residual"] == pytest.approx(0.2e-3)
     assert terms["unchopped"] == pytest.approx(2e-3)
 
 
@@ -50,7 +50,7 @@ def test_chopped_error_refuses_bad_input(arguments):
         model.chopped_error(*arguments)
 
 
-# clocks and injection
+# clocks and the chopping residual
 
 def test_phase_shares_of_known_clocks():
     time, p1, p2 = clocks(0.6, 0.38)
@@ -60,29 +60,20 @@ def test_phase_shares_of_known_clocks():
     assert dead == pytest.approx(0.02, abs=2e-3)
 
 
-def test_injection_static_difference_leaves_nothing():
-    time, p1, p2 = clocks()
-    reference = np.full_like(time, 0.6)
-    feedback = reference + 2e-3
-    gate_a = np.where(p2 > 0.9, reference, feedback)
-    gate_b = np.where(p2 > 0.9, feedback, reference)
-    residual = model.injection_offset(time, gate_a, gate_b, feedback, reference, p1, p2, 1.8, 0, 4 * PERIOD)
-    assert residual == pytest.approx(0.0, abs=1e-5)
+def test_ideal_chopper_leaves_no_residual():
+    chopped = model.chopper_answer(-3.5e-3, 3.9e-3, 0.6, 0.38)
+    assert chopped == pytest.approx(0.6 * -3.5e-3 + 0.38 * 3.9e-3 + 0.02 * 0.2e-3)
+    assert model.chopper_residual(chopped, -3.5e-3, 3.9e-3, 0.6, 0.38) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_injection_spike_sign_and_size():
-    time, p1, p2 = clocks()
-    reference = np.full_like(time, 0.6)
-    phase = (time % PERIOD) / PERIOD
-    # 10 mV on gate_a for the first 5% of phase A, so +0.5 mV over a period once demodulated
-    gate_a = reference + np.where(phase < 0.05, 10e-3, 0.0)
-    residual = model.injection_offset(time, gate_a, reference, reference, reference, p1, p2, 1.8, 0, 4 * PERIOD)
-    assert residual == pytest.approx(0.5e-3, rel=1e-2)
-    # the same spike in phase B counts with the other sign
-    gate_b_spike = reference + np.where((phase >= 0.5) & (phase < 0.55), 10e-3, 0.0)
-    residual = model.injection_offset(time, gate_b_spike, reference, reference, reference, p1, p2, 1.8, 0,
-                                      4 * PERIOD)
-    assert residual == pytest.approx(-0.5e-3, rel=1e-2)
+def test_residual_with_equal_shares_is_against_the_mean():
+    assert model.chopper_residual(2.09e-3, 0.82e-3, 0.80e-3, 0.49, 0.49) == pytest.approx(1.28e-3)
+
+
+def test_residual_reaches_the_output_through_the_divider():
+    terms = model.chopped_error(1.5e-3, 1.5e-3, 0.49, 0.49, 1.3e-3)
+    assert terms["residual"] == pytest.approx(model.DIVIDER_GAIN * 1.3e-3)
+    assert terms["predicted"] == pytest.approx(1.5e-3 + 2.6e-3)
 
 
 def test_overlapping_clocks_fail():
