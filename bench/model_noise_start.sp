@@ -9,22 +9,23 @@ VRANGE range_src 0 0
 VCLK clk_src 0 PWL(0 0 355u 0 355.01u {vdd})
 VBOOST boost_src 0 PWL(0 {vdd} 150u {vdd} 151u 0)
 ILOAD vout 0 PWL(0 0 80u 0 85u 50u)
-* At ss_cold one sample's phase A level still moved 1.2 mV in 20 us at 250 us, so the levels
-* are read 200 us after boost falls.
+* At ss_cold one sample's phase A level still moved 1.2 mV in 20 us at 250 us, so phase A is
+* read 200 us after boost falls. A large held offset makes a large clock step, which settled
+* with a 32 us time constant at ss_cold, so phase B is read 235 us after it.
 
 .control
 set num_threads=1
 option reltol=1e-4
-tran 10u 500u 0 1u
+tran 10u 600u 0 1u
 let t_end = time[length(time)-1]
-if t_end < 499.9u
+if t_end < 599.9u
   echo "start-up stopped at $&t_end s"
   quit 1
 end
 meas tran vout_a avg v(vout) from=340u to=350u
 meas tran early_a avg v(vout) from=320u to=330u
-meas tran vout_b avg v(vout) from=490u to=500u
-meas tran early_b avg v(vout) from=470u to=480u
+meas tran vout_b avg v(vout) from=590u to=600u
+meas tran early_b avg v(vout) from=570u to=580u
 let drift_a = (vout_a - early_a)*1e3
 let drift_b = (vout_b - early_b)*1e3
 echo "eco_held_a_v = $&vout_a"
