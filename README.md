@@ -103,7 +103,7 @@ the same corner and for the same sample, and then prints the model's figures.
 | Parameter | Made by |
 |---|---|
 | Output error held in phase A, in phase B and chopped (normal, 100 uA) | bench/model_error.sp, one ngspice session, the three runs separated by alterparam and reset so they share one mismatch draw |
-| Time shares of phase A, phase B and the dead time, and CH1's residual | bench/model_chopper.sp, aurel_clk driving CH1 with VREF through 10 kOhm and 2 pF and FB on the divider, VOUT held at 1.2 V |
+| The amplifier's offset held in phase A, in phase B and chopped, and the time shares of the phases | bench/model_amplifier.sp, one ngspice session, the amplifier in the unity loop of ea_offset (bench/ea_loop.inc) with its real bias and clocks, VREF through 10 kOhm and 2 pF, FB from X through 250 kOhm, and the regulator's loads on X and CMP |
 | Eco output error held in each phase (50 uA) | bench/model_noise_start.sp, whose phase A state is the .nodeset of the next two decks |
 | Eco loop response from VREF to VOUT | bench/model_response.sp (.ac) |
 | Eco noise at VOUT and referred to VREF | bench/model_noise.sp (.noise, chopper held in phase A) |
@@ -113,12 +113,27 @@ The three regulator runs share one mismatch draw: sample 1 at tt reads the same 
 (0.798 mV) and phase A (-7.026 mV) errors as `signoff sim signoff/aurel.toml error` and
 `error_held` with `--corner tt --samples 2 --at vdd=1.8` on commit 6584197.
 
-The chopped error is predicted as dA EA + dB EB + d0 (EA + EB)/2 - 2 Vch1, where EA and EB are
-the held errors, dA, dB and d0 the time shares, and Vch1 is CH1's charge injection and clock
-feedthrough as the input pair sees it once demodulated. The mean of the two held errors is the
-share that the chopper cannot remove, mostly the cascodes outside CH2 and CH3, which appear with
-the same sign in both phases. The ripple is the eco loop's steady-state answer to a square wave
-between the eco held errors, summed over odd harmonics.
+The chopped error is predicted as dA EA + dB EB + d0 (EA + EB)/2 + Vres/beta, where EA and EB
+are the held errors, dA, dB and d0 the time shares, and 1/beta = 2 is the divider's gain from FB
+to VOUT. The first three terms are what an ideal chopper makes of the held errors. The mean of
+EA and EB is the share that it cannot remove, mostly the cascodes outside CH2 and CH3, which
+appear with the same sign in both phases. Vres is what the switching adds on its own (charge
+injection, clock feedthrough and the charge pumped into the sources). It is the amplifier
+block's chopped offset less the same ideal answer to its own held offsets, and with the shares
+measured equal (0.4998 each, the dead time 0.0005) that is the chopped offset less the mean of
+the held ones. The held offsets come from transients with the clock stopped in each phase,
+because with EN high the operating-point search fails.
+
+The amplifier block reads its offsets on X against the reference source. X stands where VOUT/2
+stands in the regulator, so the offsets then include the average currents that the switches
+pump into FB through 250 kOhm and into VREF through 10 kOhm, as VOUT does. The deck prints FB
+against VREF as well, and the two readings differ by at most 0.021 mV in the runs below. Both
+decks instantiate aurel_bias, aurel_clk and aurel_ea first and in the same order, and the block
+shares the regulator's mismatch draw. At tt sample 1, for example, the block holds -3.536 and
+3.886 mV against the regulator's -7.026 and 7.820 mV at VOUT.
+
+The ripple is the eco loop's steady-state answer to a square wave between the eco held errors,
+summed over odd harmonics.
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis. We fit
 K/f + W to the input-referred density below 1 kHz, take the K/f part out and put it back at the
@@ -131,37 +146,44 @@ noise_density.csv (the output density the integral uses) and model_sample.csv (t
 chopped and predicted errors) to its run folder.
 
 The table below is from `signoff sim signoff/aurel.toml model --corner tt -j 1 --samples 2`
-and the same at ss_cold, on commit b26fc7f, with aurel_ea and aurel_fb extracted and the other
-blocks from their schematics. The held and chopped errors come from the transistors, and every
-other column from the model. The CPU column is the ngspice time of one run on one thread while
-a CI run shared the machine, of which the three regulator runs took 36 to 52 s.
+and the same at ss_cold and ff_hot, on commit d96f0dc, with aurel_ea and aurel_fb extracted and
+the other blocks from their schematics. The regulator's held and chopped errors and the block's
+offsets come from the transistors, and every other column from the model. The residual column is
+Vres/beta, at VOUT. The CPU column is the ngspice time of one run on one thread while a CI run
+shared the machine.
 
-| Corner, sample | Held A, mV | Held B, mV | Chopped, mV | Model, mV | agreement_mv | ripple_model_mv | noise_uvrms | CPU, s |
-|---|---|---|---|---|---|---|---|---|
-| tt, no mismatch | 0.1840 | 0.1830 | 0.5240 | 0.185 | 0.339 | 0.00 | 140 | 69 |
-| tt, sample 1 | -7.0260 | 7.8200 | 0.7980 | 0.381 | 0.417 | 3.39 | 133 | 55 |
-| tt, sample 2 | 5.8520 | -5.4240 | 0.4420 | 0.231 | 0.211 | 4.09 | 144 | 59 |
-| ss_cold, no mismatch | -0.2610 | -0.2610 | -0.4410 | -0.205 | 0.236 | 0.00 | 136 | 56 |
-| ss_cold, sample 1 | -9.7110 | 8.6130 | -1.2110 | -0.509 | 0.702 | 2.81 | 129 | 62 |
-| ss_cold, sample 2 | 5.0450 | -6.1910 | -1.3220 | -0.325 | 0.997 | 2.15 | 157 | 65 |
+| Corner, sample | Held A, mV | Held B, mV | Chopped, mV | Block held A on X, mV | Block held B on X, mV | Block chopped on X, mV | residual_mv | model_error_mv | agreement_mv | ripple_model_mv | noise_uvrms | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, no mismatch | 0.1840 | 0.1830 | 0.5240 | 0.1864 | 0.1862 | 0.3526 | 0.333 | 0.516 | 0.008 | 0.00 | 140 | 59 |
+| tt, sample 1 | -7.0260 | 7.8200 | 0.7980 | -3.5355 | 3.8863 | 0.3858 | 0.421 | 0.818 | 0.020 | 3.39 | 133 | 58 |
+| tt, sample 2 | 5.8520 | -5.4240 | 0.4420 | 2.9719 | -2.6657 | 0.2692 | 0.232 | 0.446 | 0.004 | 4.09 | 144 | 55 |
+| ss_cold, no mismatch | -0.2610 | -0.2610 | -0.4410 | 0.0124 | 0.0122 | -0.0237 | -0.072 | -0.333 | 0.108 | 0.00 | 136 | 56 |
+| ss_cold, sample 1 | -9.7110 | 8.6130 | -1.2110 | -4.8329 | 4.3289 | -0.4830 | -0.463 | -1.011 | 0.200 | 2.82 | 129 | 60 |
+| ss_cold, sample 2 | 5.0450 | -6.1910 | -1.3220 | 2.6090 | -3.0109 | -0.5673 | -0.733 | -1.306 | 0.016 | 2.17 | 157 | 66 |
+| ff_hot, no mismatch | 1.5250 | 1.5250 | 4.1510 | 0.8189 | 0.8189 | 2.0945 | 2.551 | 4.076 | 0.075 | 0.00 | 147 | 64 |
+| ff_hot, sample 1 | -4.2650 | 8.6450 | 5.7870 | -2.1982 | 4.2549 | 2.7988 | 3.539 | 5.731 | 0.056 | 3.57 | 142 | 76 |
+| ff_hot, sample 2 | 6.8260 | -4.2130 | 3.4120 | 3.4289 | -2.0910 | 1.6890 | 2.039 | 3.347 | 0.065 | 4.59 | 151 | 68 |
 
-At ff_hot with no mismatch (`--corner ff_hot --samples 0`, same commit) the held errors are both
-1.525 mV and the chopped error 4.151 mV, so the model's 1.526 mV misses by 2.63 mV. With the
-schematic amplifier in its place (outside the sign-off) the miss is 0.65 mV, so most of it comes
-with the drawn amplifier's wiring, which couples the clocks into nodes other than CH1's. The row
-model_agreement holds its 30 samples at tt only, where the misses above stay under 0.5 mV, but
-the specification asks the same of every sample. The ripple bench (`signoff sim
-signoff/aurel.toml ripple --corner tt -j 1 --samples 2`, schematic label as above) reads 4.26 and
-5.00 mV for the same two samples, so the model's ripple, which leaves out the spikes at the clock
-edges, reads 20% low there.
+The model meets model_agreement's 1.5 mV with at least 1.3 mV to spare in every run above. Before
+the residual came from the whole amplifier, the model had CH1 alone as its chopping term and
+missed ff_hot by 2.63 mV (doc/failures/model-chopper-residual.md). The drawn amplifier's wiring
+couples the clocks into nodes that a block run of CH1 cannot see, and the amplifier block in its
+unity loop sees them.
+
+The row ripple_model holds the model's eco ripple to the specification's ripple limit of 15 mV
+at each corner with no mismatch, where it reads zero because the two held errors are equal.
+Its fault, tests/faults/sink_resistor_length.patch, draws side A's first folding-sink resistor
+at the mirror legs' length (l=280 instead of 210). In eco that leg is side A's only sink, and
+the eco held errors grow to between 79 and 99 mV of either sign. The stand-in run of the fault check on
+commit d96f0dc (a configuration outside the project with the model bench, this row and the
+fault, `signoff run CONFIG --only faults -j 1`, 402 s of CPU for six runs) read 27.85 mV at tt, 15.79 mV at ss_cold
+and 39.81 mV at ff_hot. The ripple bench (`signoff sim signoff/aurel.toml ripple --corner tt -j 1
+--samples 2`, commit b26fc7f) reads 4.26 and 5.00 mV for tt samples 1 and 2, so the model's
+ripple, which leaves out the spikes at the clock edges, reads 20% low there.
 
 The noise misses the stretch row's 60 uV. The amplifier's white noise referred to VREF fits to
 about 450 nV/rtHz at tt, and the resistor noise that the bench adds is about 8 uV of the 133 uV
-of sample 1 (doc/failures/model-noise-eco.md). With no mismatch the two held errors are equal,
-so the model's ripple is zero there. The chopping itself moves the error by 0.34 mV at tt and
-0.18 mV at ss_cold with no mismatch, which the CH1 term (0.002 mV at tt and
-0.06 mV at ss_cold) does not explain. The
-charge of CH2 and CH3 is not in the model yet.
+of sample 1 (doc/failures/model-noise-eco.md).
 
 ## Layout
 
