@@ -10,11 +10,12 @@ the clocks into nodes that a block run of CH1 alone never sees.
 
 Fix: the residual is now taken from the whole amplifier, as the sign-off supplies it, in the
 unity loop of ea_offset (bench/model_amplifier.sp). Its chopped offset on X at ff_hot is
-2.092 mV against 0.817 mV held in either phase, so 1.275 mV of residual and 2.55 mV at VOUT.
-The model then reads 4.076 mV, 0.075 mV from the transistors (commit f7ef5ec, `signoff sim
-signoff/aurel.toml model --corner ff_hot -j 1 --samples 0`).
+2.095 mV against 0.819 mV held in either phase, so 1.276 mV of residual and 2.551 mV at VOUT.
+The model then reads 4.076 mV, 0.075 mV from the transistors (commit d96f0dc, the run without
+mismatch of `signoff sim signoff/aurel.toml model --corner ff_hot -j 1 --samples 2`).
 
 A related trap: with boost tied low in that loop, the bias comes up about 50 us after enable
 at ss_cold. Read over ea_offset's window of 80 us to 100 us, sample 2's chopped offset on X was
--18.6 mV against a final -0.57 mV. The deck now reads 160 us to 180 us, and fails a run whose
+-18.6 mV against a final -0.57 mV (the first version of the deck, run outside the sign-off on
+that sample's netlist and header). The deck now reads 160 us to 180 us, and fails a run whose
 offset moves by more than 0.05 mV from the 20 us before.
