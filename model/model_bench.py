@@ -26,7 +26,6 @@ START_DRIFT_LIMIT_MV = 0.5
 OP_SHIFT_LIMIT = 0.002
 # the eco start-up's phase A state, 5 us before its clock steps to phase B
 STATE_AT = 350e-6
-PERIOD = 1 / model.CHOP_HZ
 # the amplifier deck's window, two whole periods once settled
 AMPLIFIER_START = 160e-6
 AMPLIFIER_STOP = 180e-6
