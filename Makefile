@@ -71,6 +71,25 @@ test: all deps
 demo: all deps
 	$(PYTHON) scripts/demo.py
 
+# datasheet plots from runs of their own at tt, tables and sample plots from a sign-off run
+# ripple runs once without mismatch here, since its row's 30 samples take half an hour on
+# one core, and loop runs in phase A alone, the phase that the plots show.
+SIGNOFF_RUN ?= build/signoff
+SIGNOFF_SOURCE ?= the sign-off run in $(SIGNOFF_RUN)
+DATASHEET_RUNS := build/datasheet
+
+datasheet: all deps plots
+	rm -rf $(DATASHEET_RUNS)
+	mkdir -p $(DATASHEET_RUNS)
+	for bench in startup loadstep; do \
+		signoff sim $(CONFIG) $$bench --corner tt -j 1 --out $(DATASHEET_RUNS)/$$bench || exit 1; \
+	done
+	signoff sim bench/datasheet.toml loadstep_none --corner tt -j 1 --out $(DATASHEET_RUNS)/loadstep_none
+	signoff sim $(CONFIG) loop --corner tt --at phase=0 -j 1 --out $(DATASHEET_RUNS)/loop
+	signoff sim $(CONFIG) ripple --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/ripple
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS) $(SIGNOFF_RUN)/aurel doc --signoff-source "$(SIGNOFF_SOURCE)"
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN) doc/datasheet.md --source "$(SIGNOFF_SOURCE)"
+
 # the whole sign-off; the pending list is printed whatever the verdict
 # The blocks' own sign-offs run beside the regulator's on two cores, so their runs fill the
 # gaps that the regulator's long runs leave.
@@ -91,6 +110,6 @@ crossings: all
 	$(PYTHON) scripts/crossings.py -j 4
 
 clean:
-	rm -rf build/ctrl build/spice build/demo build/layout build/extracted build/.deps
+	rm -rf build/ctrl build/spice build/demo build/datasheet build/layout build/extracted build/.deps
 
-.PHONY: all deps layout plots test demo signoff check crossings clean
+.PHONY: all deps layout plots test demo datasheet signoff check crossings clean

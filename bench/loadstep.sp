@@ -28,5 +28,16 @@ let undershoot = (vbefore - vlow)*1e3
 let shift = (vafter - vbefore)*1e3
 echo "undershoot_mv = $&undershoot"
 echo "load_shift_mv = $&shift"
+
+* waveform for the datasheet, resampled so the file stays small
+set source = $curplot
+setplot new
+compose time start=140u stop=260u step=0.1u
+setscale time
+let vout = interpolate({$source}.v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep_wave.dat vout
+setplot $source
 .endc
 .end

@@ -51,5 +51,10 @@ echo "fc_fb_hz = $&fcfb"
 echo "pm_fb_deg = $&pmfb"
 echo "fc_cmp_hz = $&fccmp"
 echo "pm_cmp_deg = $&pmcmp"
+
+* gain and phase of both breaks for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_ac.dat mfb pfb mcmp pcmp
 .endc
 .end

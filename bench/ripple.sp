@@ -60,5 +60,16 @@ else
   echo "boost still high at the read window, no ripple figure"
 end
 echo "vout_v = $&vavg"
+
+* waveform for the datasheet, resampled so the file stays small
+set source = $curplot
+setplot new
+compose time start=237.5u stop=277.5u step=20n
+setscale time
+let vout = interpolate({$source}.v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata ripple_wave.dat vout
+setplot $source
 .endc
 .end

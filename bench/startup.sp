@@ -34,5 +34,18 @@ echo "ready_us = $&ready_after"
 echo "ready_margin_us = $&margin"
 echo "vout_final_v = $&vfinal"
 echo "overshoot_mv = $&overshoot"
+
+* waveform for the datasheet, resampled so the file stays small
+set source = $curplot
+setplot new
+compose time start=0 stop=360u step=0.5u
+setscale time
+let vout = interpolate({$source}.v(vout))
+let ready = interpolate({$source}.v(ready))
+let vin = interpolate({$source}.v(vin))
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.dat vout ready vin
+setplot $source
 .endc
 .end

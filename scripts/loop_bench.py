@@ -212,6 +212,10 @@ def main():
         deck = write_deck("loop_%s.sp" % label, "* AUREL loop gain, %s, phase %s" % (label, phase),
                           body, params)
         text = run(deck)
+        written = directory / "loop_ac.dat"
+        if not written.exists():
+            fail("%s wrote no loop_ac.dat" % label)
+        written.replace(directory / ("loop_ac_%s.dat" % label))
         figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M))
         wanted = ["op_" + copy for copy in COPIES] + ["op_g", "op_x", "fc_fb_hz", "pm_fb_deg", "fc_cmp_hz", "pm_cmp_deg"]
         missing = [name for name in wanted if name not in figures]
