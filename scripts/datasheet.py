@@ -126,6 +126,10 @@ def netlist_label(folder, bench):
     for path in files:
         text = path.read_text()
         extracted |= set(re.findall(r"^\* (aurel_\w+), extracted by ", text, re.M))
+        # A block's own configuration leaves the neighbours that a deck includes in run.sp.
+        deck = path.with_name("run.sp")
+        if deck.is_file():
+            text += deck.read_text()
         defined |= set(re.findall(r"^\.subckt\s+(aurel_\w+)", text, re.M | re.I))
     if not defined:
         raise SheetError(f"{files[0]} defines none of the project's cells")

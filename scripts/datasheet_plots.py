@@ -19,6 +19,7 @@ SIZE = (6.0, 4.0)
 DPI = 100
 LIMIT_KB = 100
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+OUTPUTS = re.compile(r"doc/(datasheet\.md|datasheet_\w+\.png|layout_\w+\.png)")
 ERROR_RUN = re.compile(r"^(\w+)_vdd_([0-9.]+)_sample_(\d+)$")
 ECO_LOADS = ["10u", "50u", "200u"]
 NORMAL_LOADS = ["10u", "100u", "1m", "3m"]
@@ -68,6 +69,7 @@ def figures(log, names):
 
 
 def save(fig, path, footer):
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.text(0.99, 0.01, footer, ha="right", va="bottom", fontsize=6, color="0.4")
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -93,7 +95,6 @@ def plot_startup(folder, out, footer):
     bottom.set_ylabel("READY")
     bottom.set_xlabel("time (us), EN rises at 10 us")
     bottom.grid(True)
-    fig.tight_layout()
     save(fig, out, footer)
 
 
@@ -111,7 +112,6 @@ def plot_loadstep(row_run, none_run, out, footer):
     axis.set_title("Normal range at tt, load step to 3 mA", fontsize=10)
     axis.legend(loc="lower right", fontsize=8)
     axis.grid(True)
-    fig.tight_layout()
     save(fig, out, footer)
 
 
@@ -137,7 +137,6 @@ def plot_loop(folder, name, loads, out, footer):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.grid(True, which="both", linewidth=0.3)
-    fig.tight_layout()
     save(fig, out, footer)
 
 
@@ -174,7 +173,6 @@ def plot_ripple(folder, signoff, out, footer):
     spread.set_title(f"each of {SAMPLES} samples", fontsize=9)
     spread.grid(True, axis="y")
     fig.suptitle("Eco ripple at 50 uA", fontsize=10)
-    fig.tight_layout()
     save(fig, out, footer)
 
 
@@ -213,7 +211,6 @@ def plot_error(signoff, out, footer):
     axis.set_title(f"Output error of each of {SAMPLES} samples, normal range, 100 uA", fontsize=10)
     axis.legend(fontsize=8, loc="lower left")
     axis.grid(True, axis="y")
-    fig.tight_layout()
     save(fig, out, footer)
 
 
@@ -238,17 +235,17 @@ def plot_noise(path, out, footer):
     axis.set_ylabel("VOUT noise (nV/rtHz)")
     axis.set_title("Output noise density, eco range (model, an estimate from .noise)", fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
-    fig.tight_layout()
     save(fig, out, footer)
 
 
 def commit():
-    """Short commit of the checkout, marked when the tree has changes."""
+    """Short commit of the checkout, marked when files other than this target's outputs differ."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if head.returncode:
         raise PlotError("not a git checkout")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout
-    return head.stdout.strip() + (" with local changes" if dirty.strip() else "")
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    changed = [line[3:] for line in status.stdout.splitlines() if not OUTPUTS.fullmatch(line[3:])]
+    return head.stdout.strip() + (" with local changes" if changed else "")
 
 
 def main(argv=None):

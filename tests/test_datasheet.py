@@ -119,3 +119,28 @@ def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
         datasheet.main([str(tmp_path), str(tmp_path / "sheet.md"), "--source", "nothing"])
     assert stop.value.code != 0
+
+
+def run_folder(root, bench, cells, deck=""):
+    run = root / "spec" / bench / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(cells)
+    if deck:
+        (run / "run.sp").write_text(deck)
+    return root
+
+
+def test_netlist_labels(tmp_path):
+    mixed = "* aurel_ea, extracted by the project\n.subckt aurel_ea A\n.ends\n* aurel_bias\n.subckt aurel_bias A\n.ends\n"
+    assert datasheet.netlist_label(run_folder(tmp_path / "a", "startup", mixed), "startup") == "extracted ea"
+    plain = "* aurel_bias\n.subckt aurel_bias A\n.ends\n"
+    assert datasheet.netlist_label(run_folder(tmp_path / "b", "biasstart", plain), "biasstart") == "schematic"
+    alone = "* aurel_ea, extracted by Magic\n.subckt aurel_ea A\n.ends\n"
+    assert datasheet.netlist_label(run_folder(tmp_path / "c", "ea_offset", alone), "ea_offset") == "extracted"
+    neighbours = ".include cells.spice\n.subckt aurel_clk A\n.ends\n"
+    assert datasheet.netlist_label(run_folder(tmp_path / "d", "ea_offset", alone, neighbours), "ea_offset") == "extracted ea"
+
+
+def test_netlist_label_needs_a_run(tmp_path):
+    with pytest.raises(datasheet.SheetError):
+        datasheet.netlist_label(tmp_path, "startup")
