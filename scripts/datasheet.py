@@ -21,7 +21,7 @@ LOAD = ("Load current", "0 to 200 uA", "0 to 3 mA")
 RANGES = [
     ("Quiescent current at no load, tt", "iq_eco", "iq_normal"),
     ("Output error, chopper running, 100 uA, |mean| + 3 sigma over 30 samples", None, "output_error"),
-    ("Output error, chopper held in phase A, 100 uA, mean and 3 sigma over 30 samples (stretch)", None, "output_error_held"),
+    ("Output error, chopper held in phase A, 100 uA, mean plus or minus 3 sigma over 30 samples (stretch)", None, "output_error_held"),
     ("Output error at 1 mA, tt", None, "function_tt"),
     ("Worst settled output error, no load to full load", BOTH, "function"),
     ("Output at 1.45 V input and 3 mA (dropout)", None, "dropout"),
@@ -146,7 +146,22 @@ def short(value):
 
 
 def place(where):
-    return where.split(",")[0]
+    """The corner and conditions of a value, as 'ff_hot, 1.95 V' or 'tt, phase B'."""
+    words = where.split(",")[0].split()
+    shown = [words[0]] if words else []
+    for word in words[1:]:
+        name, _, value = word.partition("=")
+        if name == "vdd":
+            shown.append(f"{float(value):g} V")
+        elif name == "phase":
+            shown.append("phase " + "AB"[int(float(value))])
+        else:
+            shown.append(word)
+    return ", ".join([" ".join(shown[:1])] + [" ".join(shown[1:])] * (len(shown) > 1))
+
+
+def escaped(text):
+    return str(text).replace("|", r"\|")
 
 
 class Run:
@@ -165,6 +180,7 @@ class Run:
                 if about not in table:
                     raise SheetError(f"row {key} is not in {folder / 'spec' / 'table.md'}")
                 shown, status = table[about]
+                status = status.removesuffix(" (stretch)")
                 found = values.get(key, [])
                 if status == "not measured":
                     if found or shown:
@@ -177,7 +193,7 @@ class Run:
                         raise SheetError(f"row {key}: worst {picked:.5g} in values.csv, {shown} in table.md")
                 self.rows[key], self.values[key], self.status[key], self.config[key] = row, found, status, name
                 bench = row["figure"].split(".")[0]
-                self.netlist[key] = netlist_label(folder, bench) if found else "not run"
+                self.netlist[key] = netlist_label(folder, bench) if found or bench in MODEL_BENCHES else "not run"
 
     def judged(self, key, pending):
         """met, missed, measured or not measured, with the pending note where the row is listed."""
@@ -202,7 +218,7 @@ class Run:
         word = "missed by" if room < 0 else "met by"
         status = self.judged(key, pending)
         note = ", pending" if status.startswith("missed, pending") else ""
-        return f"{text}, {word} {short(abs(room))}{note}"
+        return f"{text}, {word} {short(abs(room))} {row.get('unit', '')}".rstrip() + note
 
 
 def ranges_table(run, pending):
@@ -222,7 +238,7 @@ def ranges_table(run, pending):
         netlists = [run.netlist[key] for key in keys]
         limit = limits[0] if len(set(limits)) == 1 else f"eco {limits[0]}, normal {limits[1]}"
         netlist = netlists[0] if len(set(netlists)) == 1 else f"eco {netlists[0]}, normal {netlists[1]}"
-        lines.append(f"| {parameter} | {cells[0]} | {cells[1]} | {limit} | {netlist} |")
+        lines.append("| " + " | ".join(map(escaped, (parameter, *cells, limit, netlist))) + " |")
     return lines
 
 
@@ -239,8 +255,9 @@ def other_table(run, pending):
             room_text = "none" if room is None else short(room)
         else:
             figure, room_text, where = "not measured", "", ""
-        lines.append(f"| {row.get('about', key)} | {figure} | {results_table.limit(row)} | {room_text} | {place(where)} "
-                     f"| {run.netlist[key]} | {run.judged(key, pending)} |")
+        cells = (row.get("about", key), figure, results_table.limit(row), room_text, place(where), run.netlist[key],
+                 run.judged(key, pending))
+        lines.append("| " + " | ".join(map(escaped, cells)) + " |")
     return lines
 
 
@@ -263,7 +280,8 @@ def spread(values):
 def error_table(run):
     chopped = spread(run.values["output_error"])
     held = spread(run.values["output_error_held"]) if run.values["output_error_held"] else {}
-    lines = ["| Corner and supply | Chopped mean | Chopped sigma | Chopped worst | Held mean | Held sigma | Held worst |",
+    lines = ["| Corner and supply | Chopped mean (mV) | Chopped sigma (mV) | Chopped worst (mV) | Held mean (mV) "
+             "| Held sigma (mV) | Held worst (mV) |",
              "|---|---|---|---|---|---|---|"]
     for point, (mean, sigma) in chopped.items():
         cells = [short(mean), short(sigma), short(abs(mean) + 3 * sigma)]
@@ -272,7 +290,7 @@ def error_table(run):
             cells += [short(held_mean), short(held_sigma), short(abs(held_mean) + 3 * held_sigma)]
         else:
             cells += ["not run"] * 3
-        lines.append(f"| {point.replace('vdd=', 'VIN ')} V | " + " | ".join(cells) + " |")
+        lines.append(f"| {point} | " + " | ".join(cells) + " |")
     return lines
 
 

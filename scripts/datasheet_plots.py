@@ -69,7 +69,7 @@ def figures(log, names):
 
 
 def save(fig, path, footer):
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.03 * (footer.count("\n") + 1), 1, 1))
     fig.text(0.99, 0.01, footer, ha="right", va="bottom", fontsize=6, color="0.4")
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -203,8 +203,8 @@ def plot_error(signoff, out, footer):
         axis.plot(index - 0.2 + spread, held[key], ".", color="C1", markersize=3, label="held in phase A" if not index else None)
         axis.plot(index + 0.2 + spread, chopped[key], ".", color="C0", markersize=3, label="chopped" if not index else None)
         labels.append(f"{key[0]}\n{key[1]} V")
-    for level in (limit("output_error", "min"), limit("output_error", "max")):
-        axis.axhline(level, color="C3", linewidth=0.8, linestyle="--")
+    for index, level in enumerate((limit("output_error", "min"), limit("output_error", "max"))):
+        axis.axhline(level, color="C3", linewidth=0.8, linestyle="--", label="limit of |mean| + 3 sigma" if not index else None)
     axis.set_xticks(range(len(labels)))
     axis.set_xticklabels(labels, fontsize=8)
     axis.set_ylabel("output error (mV)")
@@ -272,7 +272,7 @@ def main(argv=None):
         loop = footer(args.runs / "loop", "loop", "tt phase=0")
         plot_loop(held[0], "eco", ECO_LOADS, args.out / "datasheet_loop_eco.png", loop)
         plot_loop(held[0], "normal", NORMAL_LOADS, args.out / "datasheet_loop_normal.png", loop)
-        ripple = footer(args.runs / "ripple", "ripple") + f", samples from {args.signoff_source}"
+        ripple = footer(args.runs / "ripple", "ripple") + f"\nsamples from {args.signoff_source}"
         plot_ripple(bench["ripple"] / "tt", args.signoff, args.out / "datasheet_ripple.png", ripple)
         error = f"{args.signoff_source}, error and error_held, {datasheet.netlist_label(args.signoff, 'error')}"
         plot_error(args.signoff, args.out / "datasheet_error.png", error)

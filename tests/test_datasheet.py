@@ -57,7 +57,7 @@ def test_worst_of_a_window_and_of_no_limit_in_both_orders(values):
 
 def test_spread_recovers_mean_and_sigma():
     values = [(-6.0, "ss_cold vdd=1.45, 3sigma of 30 samples"), (3.0, "ss_cold vdd=1.45, 3sigma of 30 samples")]
-    mean, sigma = datasheet.spread(values)["ss_cold vdd=1.45"]
+    mean, sigma = datasheet.spread(values)["ss_cold, 1.45 V"]
     assert mean == pytest.approx(-1.5)
     assert sigma == pytest.approx(1.5)
 
@@ -144,3 +144,11 @@ def test_netlist_labels(tmp_path):
 def test_netlist_label_needs_a_run(tmp_path):
     with pytest.raises(datasheet.SheetError):
         datasheet.netlist_label(tmp_path, "startup")
+
+
+def test_places_read_as_corner_and_conditions():
+    assert datasheet.place("ff_hot vdd=1.95, 3sigma of 30 samples") == "ff_hot, 1.95 V"
+    assert datasheet.place("ff_hot phase=1") == "ff_hot, phase B"
+    assert datasheet.place("tt phase=0.0") == "tt, phase A"
+    assert datasheet.place("ff_hot sample 9") == "ff_hot, sample 9"
+    assert datasheet.place("tt") == "tt"
