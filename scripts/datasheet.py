@@ -108,6 +108,8 @@ def read_table(path):
 
 
 def read_pending(path):
+    if not Path(path).is_file():
+        raise SheetError(f"{path} is missing")
     keys = set()
     for line in Path(path).read_text().splitlines():
         if line.strip():

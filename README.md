@@ -83,6 +83,9 @@ From the clean-clone .ci/run of commit 600fa75 on 2026-12-24 (55.7 minutes on 8 
 
 <!-- results: end -->
 
+The datasheet is doc/datasheet.md, and `make datasheet` remakes its plots and tables (6.5 minutes
+at tt on one core after `make all`, timed with `time make datasheet` on f42d216).
+
 What chopping buys, held against chopped output error at each corner and supply, is in
 doc/chopping.md. Figures at the corner crossings are in doc/crossings.md, and the
 convergence of every chopped bench in doc/convergence.md.
