@@ -106,8 +106,11 @@ README's results table, with the run that made them.
        the mirror sat in triode (Vsd 0.1 V).
      - blocks output_error
      - The PMOS cascode gate comes from a replica inside the amplifier, which gives the
-       mirror about 0.27 V of headroom at ss_cold and 1.45 V and follows the corners.
-       See doc/failures/ea-cascode-residual.md.
+       mirror about 0.27 V of headroom at ss_cold and 1.45 V. See
+       doc/failures/ea-cascode-residual.md. Still open at ff_hot: the replica's drop grows
+       with temperature, the diode-side cascode sits in triode there, and output_error read
+       7.66 mV at ff_hot and 1.95 V in the CI run of 6584197; no replica length serves
+       both ends (doc/failures/ea-cascode-triode-ff-hot.md, signoff/pending).
      - error bench (output_error) at every corner and supply; ea_offset on the drawn
        amplifier
    * - R13
@@ -117,7 +120,9 @@ README's results table, with the run that made them.
      - blocks ripple
      - Sinks and mirror are five degenerated legs a side, four of them switched in at
        their drains while strong is high, so the current density is the same in both
-       ranges; the pair is four times larger. See doc/failures/ea-held-offset.md.
+       ranges; the pair is four times larger. See doc/failures/ea-held-offset.md. Still
+       open in the mismatch tail: 17.0 mV at ff_hot, sample 9, in the CI run of 6584197
+       (doc/failures/ea-eco-ripple-offset-ramp.md, signoff/pending).
      - ripple bench; error_held (stretch)
    * - R14
      - In the dead time every CH2 and CH3 switch was open, the folding nodes fell and X
@@ -125,6 +130,9 @@ README's results table, with the run that made them.
      - degrades normal-range ripple
      - CH2 and CH3 run on the complementary phases, so both conduct while CH1 is open,
        and the dead time is a few nanoseconds. See doc/failures/clk-ch2-ch3-overlap.md.
+       Still open at ff_hot on the extracted amplifier: 28.7 mV in the CI run of 6584197,
+       9.7 mV on the schematic, falling as the diode-side cascode leaves triode
+       (doc/failures/ea-cascode-triode-ff-hot.md, signoff/pending).
      - ripple_normal bench (own row, 15 mV)
    * - R15
      - Benches at default tolerances showed false jumps of X at clock edges, and several

@@ -60,9 +60,17 @@ of 300, 450 and 600 um, schematic, no mismatch) moved the wrong way: its thresho
 0.5 V above the low-Vt cascodes' with the body effect, the legs got 0.55 to 0.74 V at ff_hot and
 XMPD 0.015 to 0.035 V, and at ss_cold the replica's current source was left 0.08 to 0.18 V.
 
+The supply widens the gap. At ss_cold with no mismatch (schematic, clock running), going from
+1.45 to 1.95 V raised the bias core's current by 10% and the vbp line's by 22 to 23%, the
+replica's by 14% and the mirror legs' by 22%, and the legs' Vsd from 0.232 to 0.305 V. In the
+core, Xm2's drain follows VIN (0.71 to 1.21 V) while Xm1's stays at its Vgs, and the copies
+into the vbp line see the same. So the replica's drop is smallest at ss_cold and 1.45 V, where
+the legs need it, and largest at ff_hot and 1.95 V, where XMPD needs it small.
+
 ## Fix
 
 Not made. The legs' headroom has to follow Vsg(leg) less the cascode's saturation voltage, which
 falls with temperature, and not a PTAT drop: a replica of a leg in the replica's stack with a
-level shift of about one cascode Vdsat. The design stays at 994 um, and output_error, ripple and
-ripple_normal stand in signoff/pending with these figures.
+level shift of about one cascode Vdsat, and a bias core whose current does not follow VIN.
+The design stays at 994 um, and output_error and ripple_normal stand in signoff/pending with
+these figures.
