@@ -77,6 +77,8 @@ demo: all deps
 SIGNOFF_RUN ?= build/signoff
 SIGNOFF_SOURCE ?= the sign-off run in $(SIGNOFF_RUN)
 DATASHEET_RUNS := build/datasheet
+# the model bench's run whose eco noise density the datasheet plots
+NOISE_RUN ?= tt_sample_1
 
 datasheet: all deps plots
 	rm -rf $(DATASHEET_RUNS)
@@ -87,7 +89,8 @@ datasheet: all deps plots
 	signoff sim bench/datasheet.toml loadstep_none --corner tt -j 1 --out $(DATASHEET_RUNS)/loadstep_none
 	signoff sim $(CONFIG) loop --corner tt --at phase=0 -j 1 --out $(DATASHEET_RUNS)/loop
 	signoff sim $(CONFIG) ripple --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/ripple
-	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS) $(SIGNOFF_RUN)/aurel doc --signoff-source "$(SIGNOFF_SOURCE)"
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS) $(SIGNOFF_RUN)/aurel doc --signoff-source "$(SIGNOFF_SOURCE)" \
+		--noise $(SIGNOFF_RUN)/aurel/spec/model/$(NOISE_RUN)/noise_density.csv
 	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN) doc/datasheet.md --source "$(SIGNOFF_SOURCE)"
 
 # the whole sign-off; the pending list is printed whatever the verdict

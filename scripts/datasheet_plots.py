@@ -277,7 +277,8 @@ def main(argv=None):
         error = f"{args.signoff_source}, error and error_held, {datasheet.netlist_label(args.signoff, 'error')}"
         plot_error(args.signoff, args.out / "datasheet_error.png", error)
         if args.noise:
-            plot_noise(args.noise, args.out / "datasheet_noise.png", "model bench, an estimate from .noise")
+            where = f"{args.signoff_source}, model bench at {args.noise.parent.name}, an estimate from .noise"
+            plot_noise(args.noise, args.out / "datasheet_noise.png", where)
     except (PlotError, datasheet.SheetError) as error:
         sys.exit(f"datasheet_plots: {error}")
 
