@@ -4,6 +4,11 @@
 * false states. Phase B follows from phase A on a clock step, since a start-up held in phase B
 * stopped on a time step too small at ss_cold, just as the load came in.
 .include bench/model_open.inc
+* the divider held at its off level through the operating point, as in the settled benches:
+* without it the res_xhigh_po bodies ran off to thousands of volts in 5 of 30 tt samples of
+* the clean-clone CI run of b047d85, and the start-up stopped at 1.1 us
+.include bench/divider_off.inc
+.ic v(fb)=0
 VEN en_src 0 PWL(0 0 1u 0 1.1u {vdd})
 VRANGE range_src 0 0
 VCLK clk_src 0 PWL(0 0 355u 0 355.01u {vdd})

@@ -6,3 +6,4 @@
 .param ctrl_ready=0
 VEN en_src 0 PWL(0 0 1u 0 1.1u {vdd})
 .include bench/divider_off.inc
+.ic v(xldo.fb)=0
