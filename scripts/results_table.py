@@ -5,6 +5,7 @@ Rewrites the part of README.md between the results markers from build/signoff/*/
 """
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -37,6 +38,11 @@ def main():
         folder = Path("build/signoff") / name
         report = json.loads((folder / "report.json").read_text())
         items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+        # stretch rows gate nothing and are reported as notes: "stretch row NAME, missed on the ...: FIGURE; ..."
+        for note in report["checks"]["spec"].get("notes", []):
+            match = re.match(r"stretch row (\w+), (\w+)[^:]*: ([^;]*)", note)
+            if match and match.group(1) not in items:
+                items[match.group(1)] = {"text": match.group(3), "status": match.group(2)}
         netlists = {}
         values = folder / "spec" / "values.csv"
         if values.exists():

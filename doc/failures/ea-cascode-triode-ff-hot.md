@@ -54,7 +54,7 @@ against 1.28 to 2.78 mV with 994 um (3 samples), and at ss_cold sigma 0.66 mV (7
 0.91 mV (850 um, 12 samples each) against 0.92 mV (994 um, 30 samples).
 
 A shorter replica frees XMPD at ff_hot and takes the legs' room at ss_cold and 1.45 V, where
-the extracted output_error already read -5.27 mV (mean -0.38, sigma 1.63) in the CI run of
+the extracted output_error already read -5.35 mV (mean -0.38, sigma 1.66) in the CI run of
 6584197. No length serves both ends. A standard-Vt replica diode (XRPD as pfet_01v8, segments
 of 300, 450 and 600 um, schematic, no mismatch) moved the wrong way: its threshold stands about
 0.5 V above the low-Vt cascodes' with the body effect, the legs got 0.55 to 0.74 V at ff_hot and
