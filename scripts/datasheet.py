@@ -36,6 +36,8 @@ RANGES = [
     ("Recovery from an overload (eco 2 mA, normal 20 mA, 20 us)", BOTH, "overload_recovery"),
 ]
 MODEL_BENCHES = {"model"}
+# command benches of the logic, which simulate no SPICE cell
+LOGIC_BENCHES = {"ctrl_rtl": "RTL and gate netlist (Icarus)", "ctrl_flow": "routed logic (OpenROAD)"}
 
 
 class SheetError(Exception):
@@ -121,6 +123,10 @@ def netlist_label(folder, bench):
     """How the run simulated the project's cells in this bench, from its runs' cells.spice."""
     if bench in MODEL_BENCHES:
         return "model"
+    if bench in LOGIC_BENCHES:
+        if not (folder / "spec" / bench).is_dir():
+            raise SheetError(f"no run of bench {bench} under {folder / 'spec'}")
+        return LOGIC_BENCHES[bench]
     files = sorted((folder / "spec" / bench).glob("*/cells.spice"))
     if not files:
         raise SheetError(f"no run of bench {bench} under {folder / 'spec'}")

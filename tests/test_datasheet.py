@@ -152,3 +152,10 @@ def test_places_read_as_corner_and_conditions():
     assert datasheet.place("tt phase=0.0") == "tt, phase A"
     assert datasheet.place("ff_hot sample 9") == "ff_hot, sample 9"
     assert datasheet.place("tt") == "tt"
+
+
+def test_logic_benches_are_labelled_and_must_have_run(tmp_path):
+    (tmp_path / "spec" / "ctrl_rtl" / "tt").mkdir(parents=True)
+    assert datasheet.netlist_label(tmp_path, "ctrl_rtl") == "RTL and gate netlist (Icarus)"
+    with pytest.raises(datasheet.SheetError):
+        datasheet.netlist_label(tmp_path, "ctrl_flow")

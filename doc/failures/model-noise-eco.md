@@ -15,3 +15,12 @@ transistors, most likely the input pair and the folding sinks and mirror legs at
 fractions of a microamp, which .noise does not split out here.
 
 No fix has been tried. The noise row is a stretch row and gates nothing.
+
+## The band below 23 Hz
+
+The noise density that the model bench wrote for tt sample 1 in the clean-clone CI run of
+cd2822f (noise_density.csv, plotted in doc/datasheet.md) drops to about 60 nV/rtHz below
+23 Hz. There the fitted K/f part exceeds the held .noise density, and the model clamps the
+remainder at zero before it adds the moved part. Filling the band at the curve's peak, 1.15
+uV/rtHz, raises that sample's integral from 133.22 to 133.29 uV, so the figure stands; the fit
+itself is not changed.
