@@ -94,8 +94,10 @@ run:
 | tests/faults/fb_short_segment.patch (layout, aurel_fb) | one divider segment drawn short | divider_error | -7.50 mV at ss_cold against -2 |
 | tests/faults/ctrl_ready_early.patch (logic) | READY's compare one count early | ctrl_bench | 346 failures against 0 |
 
-The datasheet is doc/datasheet.md, and `make datasheet` remakes its plots and tables (6.5 minutes
-at tt on one core after `make all`, timed with `time make datasheet` on f42d216).
+The datasheet is doc/datasheet.md, and `make datasheet` remakes its plots and tables from a
+sign-off run (`make datasheet SIGNOFF_RUN=FOLDER SIGNOFF_SOURCE=TEXT`). It took 7.6 minutes at
+tt on one core after `make all` (`time make datasheet` on 85f49a8), where its last step stopped
+on the logic benches' run folders; scripts/datasheet.py was fixed and run alone after it.
 
 What chopping buys, held against chopped output error at each corner and supply, is in
 doc/chopping.md. Figures at the corner crossings are in doc/crossings.md, and the
