@@ -100,8 +100,9 @@ tt on one core after `make all` (`time make datasheet` on 85f49a8), where its la
 on the logic benches' run folders; scripts/datasheet.py was fixed and run alone after it.
 
 What chopping buys, held against chopped output error at each corner and supply, is in
-doc/chopping.md. Figures at the corner crossings are in doc/crossings.md, and the
-convergence of every chopped bench in doc/convergence.md.
+doc/chopping.md. Figures at the corner crossings are in doc/crossings.md, from `make crossings`
+on aa090a8 with every block from its schematic; it has not been rerun since. The convergence of
+every chopped bench is in doc/convergence.md.
 
 ![start-up and load step at tt](doc/demo_tt.png)
 
