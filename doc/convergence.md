@@ -44,7 +44,7 @@ more after the last disturbance.
 | startup | eco | boost ends at 145 us | final level 320 to 360 us |
 | regulate | eco, then normal | each 10 us load edge | last 20 us of each level, 150 us (eco) or 50 us (normal) after the edge |
 | supply | eco | boost ends near 1.0 ms (ramp at ss_cold), 600 us (brown-out) and 350 us (late VREF) | 1.3 to 1.4 ms, 810 to 850 us and 520 to 560 us |
-| ea_offset | amplifier alone, normal | enable at 1 us, within 30 uV of the final level by 70 us at ss_cold | 80 to 100 us |
+| ea_offset | amplifier alone, normal | enable at 1 us; in the clean-clone run of 6584197 two ss_cold samples still slewed at 100 us, and all 30 moved at most 35 uV between 140 to 160 and 160 to 180 us on 6c4030a | 160 to 180 us, no figure if the level moved 200 uV or more since 140 to 160 us |
 
 error, error_held and dropout also print settle_drift_mv, the change of the level between the
 two halves of the window. It stayed within 0.25 mV in every run at tt and ss_cold once the
@@ -203,6 +203,19 @@ The same four samples at ss_cold and 1.45 V, before (283e73e, /tmp/bench/base) a
 The bench times were taken on a machine shared with other runs, so the CPU times of single
 runs side by side in the README are the better comparison. Boost fell at 145.04 us in all four
 error runs, 55 us before the window.
+
+Fifth round, ea_offset alone after its window moved to 160 to 180 us (extracted amplifier, on
+4fc2c7a, with `signoff/aurel_ea.toml`, `ea_reltol.toml` and `ea_halfstep.toml` and
+`--samples 2`, runs in /tmp/me/conv):
+
+| Bench | Corner | Figure | reltol | As set | reltol tighter | Half step | Tenth of margin | Converged |
+|---|---|---|---|---|---|---|---|---|
+| ea_offset | tt | offset_mv sample 1 | 1e-3 | 0.3548 | 0.3619 (+0.0070) | 0.3553 (+0.0005) | 0.05 | yes |
+| ea_offset | tt | offset_mv sample 2 | 1e-3 | 0.2265 | 0.2331 (+0.0066) | 0.2311 (+0.0046) | 0.05 | yes |
+| ea_offset | ss_cold | offset_mv sample 1 | 1e-3 | -0.5644 | -0.5518 (+0.0127) | -0.5605 (+0.0040) | 0.05 | yes |
+| ea_offset | ss_cold | offset_mv sample 2 | 1e-3 | -0.8197 | -0.7969 (+0.0228) | -0.8196 (+0.0001) | 0.05 | yes |
+
+drift_uv, the move between the last two 20 us windows, stayed within 14 uV in these twelve runs.
 
 ## Time points at a clock edge
 
