@@ -115,6 +115,14 @@ module ctrl_tb;
         end
     end
 
+    // bias_ok low for some periods, then high again for some more
+    task automatic drop_bias_ok(input int low_periods, input int high_periods);
+        bias_ok = 1'b0;
+        periods(low_periods);
+        bias_ok = 1'b1;
+        periods(high_periods);
+    endtask
+
     // count to READY, bias_ok drops at three points, CLK held at either level
     task automatic sequence_test();
         bias_ok = 1'b0;
@@ -123,23 +131,11 @@ module ctrl_tb;
         bias_ok = 1'b1;
         periods(32);
 
-        bias_ok = 1'b0;
-        periods(3);
-        bias_ok = 1'b1;
-        periods(8);
-        bias_ok = 1'b0;
-        periods(2);
-        bias_ok = 1'b1;
-        periods(20);
-        bias_ok = 1'b0;
-        periods(1);
-        bias_ok = 1'b1;
-        periods(32);
+        drop_bias_ok(3, 8);
+        drop_bias_ok(2, 20);
+        drop_bias_ok(1, 32);
 
-        bias_ok = 1'b0;
-        periods(2);
-        bias_ok = 1'b1;
-        periods(6);
+        drop_bias_ok(2, 6);
         stop_clock(1'b0);
         periods(20);
         start_clock();
@@ -154,17 +150,11 @@ module ctrl_tb;
         periods(5);
 
         stop_clock(1'b0);
-        bias_ok = 1'b0;
-        periods(3);
-        bias_ok = 1'b1;
-        periods(10);
+        drop_bias_ok(3, 10);
         start_clock();
         periods(32);
         stop_clock(1'b1);
-        bias_ok = 1'b0;
-        periods(3);
-        bias_ok = 1'b1;
-        periods(10);
+        drop_bias_ok(3, 10);
         start_clock();
         periods(32);
     endtask

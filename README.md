@@ -85,7 +85,7 @@ From the clean-clone .ci/run of commit cd2822f on 2026-12-25 (58.5 minutes on 8 
 <!-- results: end -->
 
 The planted faults, each a patch that signoff applies to a copy, were all caught in the same
-run:
+run, with aurel_ea and aurel_fb extracted (the model fault's figure is the model's):
 
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
