@@ -108,9 +108,10 @@ signoff: all
 
 check: test signoff
 
-# corner crossings outside CI, written to doc/crossings.md
+# corner crossings outside CI, written to doc/crossings.md; CROSSINGS=loop reruns that bench alone
+CROSSINGS ?=
 crossings: all
-	$(PYTHON) scripts/crossings.py -j 4
+	$(PYTHON) scripts/crossings.py -j 4 $(if $(CROSSINGS),--bench $(CROSSINGS))
 
 clean:
 	rm -rf build/ctrl build/spice build/demo build/datasheet build/layout build/extracted build/.deps

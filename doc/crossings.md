@@ -8,133 +8,133 @@ sign-off names is marked where it misses that row's limit.
 
 Runs without a value or with a missed row: 1.
 
-| Bench | Corner | VIN (V) | Figures |
-|---|---|---|---|
-| ea_dc | ss_cold | 1.45 | ea_x_low_a 0.099488; ea_x_high_a 1.3048; vcross 0.00016975..0.00016975; offset 8.0461e-05..8.0461e-05; gain -1299.9..-1299.9; ea_offset_mv_a 0.080461; ea_gain_db_a 62.278; ea_gain_fb_to_x_a -1299.9; ea_x_gain_lo_a 0.24328; ea_x_gain_hi_a 1.0275; ea_p1_level_a 1.45; ea_supply_ua_a 1.0505; ea_tail_vsd_a 0.28718; ea_mgate_a 0.56115; ea_cmp_a 0.18277; ea_cas_x_a 0.18205; ea_pcas_x_vsd_a 0.44487; ea_pcas_d_vsd_a 0.44282; ea_fold_a_a 0.18058; ea_fold_b_a 0.1813; ea_cmp_kohm_a 89.047; ea_x_per_cmp_current_gohm_a -0.62441; ea_x_low_b 0.099488; ea_x_high_b 1.3048; ea_offset_mv_b 0.080462; ea_gain_db_b 62.278; ea_gain_fb_to_x_b -1299.8; ea_x_gain_lo_b 0.24328; ea_x_gain_hi_b 1.0275; ea_p1_level_b 0 and 11 more |
-| ea_dc | ss_cold | 1.95 | ea_x_low_a 0.099667; ea_x_high_a 1.807; vcross 0.00041546..0.00041546; offset 0.00038841; gain -1310.2..-1310.2; ea_offset_mv_a 0.38841; ea_gain_db_a 62.347; ea_gain_fb_to_x_a -1310.2; ea_x_gain_lo_a 0.24348; ea_x_gain_hi_a 1.5143; ea_p1_level_a 1.95; ea_supply_ua_a 1.0616; ea_tail_vsd_a 0.78654; ea_mgate_a 1.0607; ea_cmp_a 0.18536; ea_cas_x_a 0.18188; ea_pcas_x_vsd_a 0.47706; ea_pcas_d_vsd_a 0.46668; ea_fold_a_a 0.18108; ea_fold_b_a 0.18455; ea_cmp_kohm_a 88.84; ea_x_per_cmp_current_gohm_a -0.6238; ea_x_low_b 0.099667; ea_x_high_b 1.807; ea_offset_mv_b 0.38841; ea_gain_db_b 62.347; ea_gain_fb_to_x_b -1310.2; ea_x_gain_lo_b 0.24348; ea_x_gain_hi_b 1.5143; ea_p1_level_b 0 and 11 more |
-| ea_dc | ss_hot | 1.45 | ea_x_low_a 0.12766; ea_x_high_a 1.267; vcross 0.00053166; offset 0.00052242..0.00052242; gain -399.04..-399.04; ea_offset_mv_a 0.52242; ea_gain_db_a 52.02; ea_gain_fb_to_x_a -399.04; ea_x_gain_lo_a 0.26497; ea_x_gain_hi_a 1.0067; ea_p1_level_a 1.45; ea_supply_ua_a 1.0514; ea_tail_vsd_a 0.5421; ea_mgate_a 0.75797; ea_cmp_a 0.1848; ea_cas_x_a 0.18287; ea_pcas_x_vsd_a 0.49054; ea_pcas_d_vsd_a 0.48384; ea_fold_a_a 0.18094; ea_fold_b_a 0.18286; ea_cmp_kohm_a 120.42; ea_x_per_cmp_current_gohm_a -0.2255; ea_x_low_b 0.12766; ea_x_high_b 1.267; ea_offset_mv_b 0.52242; ea_gain_db_b 52.02; ea_gain_fb_to_x_b -399.04; ea_x_gain_lo_b 0.26497; ea_x_gain_hi_b 1.0067; ea_p1_level_b 0 and 11 more |
-| ea_dc | ss_hot | 1.95 | ea_x_low_a 0.12826; ea_x_high_a 1.7685; vcross 0.0013504; offset 0.0013249; gain -407.13..-407.13; ea_offset_mv_a 1.3249; ea_gain_db_a 52.195; ea_gain_fb_to_x_a -407.13; ea_x_gain_lo_a 0.26505; ea_x_gain_hi_a 1.4252; ea_p1_level_a 1.95; ea_supply_ua_a 1.0608; ea_tail_vsd_a 1.0413; ea_mgate_a 1.2569; ea_cmp_a 0.18718; ea_cas_x_a 0.1826; ea_pcas_x_vsd_a 0.51641; ea_pcas_d_vsd_a 0.50147; ea_fold_a_a 0.18144; ea_fold_b_a 0.18602; ea_cmp_kohm_a 120.56; ea_x_per_cmp_current_gohm_a -0.22902; ea_x_low_b 0.12826; ea_x_high_b 1.7685; ea_offset_mv_b 1.3249; ea_gain_db_b 52.195; ea_gain_fb_to_x_b -407.13; ea_x_gain_lo_b 0.26505; ea_x_gain_hi_b 1.4252; ea_p1_level_b 0 and 11 more |
-| ea_dc | ff_cold | 1.45 | ea_x_low_a 0.081506; ea_x_high_a 1.3206; vcross 0.00029298; offset 0.00021359; gain -1388.4..-1388.4; ea_offset_mv_a 0.21359; ea_gain_db_a 62.85; ea_gain_fb_to_x_a -1388.4; ea_x_gain_lo_a 0.22662; ea_x_gain_hi_a 1.0587; ea_p1_level_a 1.45; ea_supply_ua_a 1.013; ea_tail_vsd_a 0.45459; ea_mgate_a 0.76052; ea_cmp_a 0.17501; ea_cas_x_a 0.17311; ea_pcas_x_vsd_a 0.36599; ea_pcas_d_vsd_a 0.36031; ea_fold_a_a 0.17232; ea_fold_b_a 0.17422; ea_cmp_kohm_a 94.576; ea_x_per_cmp_current_gohm_a -0.66979; ea_x_low_b 0.081506; ea_x_high_b 1.3206; ea_offset_mv_b 0.21359; ea_gain_db_b 62.85; ea_gain_fb_to_x_b -1388.4; ea_x_gain_lo_b 0.22662; ea_x_gain_hi_b 1.0587; ea_p1_level_b 0 and 11 more |
-| ea_dc | ff_cold | 1.95 | ea_x_low_a 0.081814; ea_x_high_a 1.8214; vcross 0.00046645; offset 0.00046178; gain -1571.4; ea_offset_mv_a 0.46178; ea_gain_db_a 63.926; ea_gain_fb_to_x_a -1571.4; ea_x_gain_lo_a 0.22938; ea_x_gain_hi_a 1.5431; ea_p1_level_a 1.95; ea_supply_ua_a 1.0234; ea_tail_vsd_a 0.95409; ea_mgate_a 1.2599; ea_cmp_a 0.17747; ea_cas_x_a 0.17293; ea_pcas_x_vsd_a 0.39254; ea_pcas_d_vsd_a 0.37889; ea_fold_a_a 0.1724; ea_fold_b_a 0.17695; ea_cmp_kohm_a 94.4; ea_x_per_cmp_current_gohm_a -0.75321; ea_x_low_b 0.081814; ea_x_high_b 1.8214; ea_offset_mv_b 0.46178; ea_gain_db_b 63.926; ea_gain_fb_to_x_b -1571.4; ea_x_gain_lo_b 0.22938; ea_x_gain_hi_b 1.5431; ea_p1_level_b 0 and 11 more |
-| ea_dc | ff_hot | 1.45 | ea_x_low_a 0.10727; ea_x_high_a 1.2818; vcross -0.0012879; offset -0.0013267; gain -540.98..-540.98; ea_offset_mv_a -1.3267; ea_gain_db_a 54.664; ea_gain_fb_to_x_a -540.98; ea_x_gain_lo_a 0.2522; ea_x_gain_hi_a 1.0463; ea_p1_level_a 1.45; ea_supply_ua_a 1.025; ea_tail_vsd_a 0.71225; ea_mgate_a 0.96086; ea_cmp_a 0.17796; ea_cas_x_a 0.1753; ea_pcas_x_vsd_a 0.3964; ea_pcas_d_vsd_a 0.38065; ea_fold_a_a 0.17427; ea_fold_b_a 0.17691; ea_cmp_kohm_a 128.46; ea_x_per_cmp_current_gohm_a -0.30757; ea_x_low_b 0.10727; ea_x_high_b 1.2818; ea_offset_mv_b -1.3267; ea_gain_db_b 54.664; ea_gain_fb_to_x_b -540.98; ea_x_gain_lo_b 0.2522; ea_x_gain_hi_b 1.0463; ea_p1_level_b 0 and 11 more |
-| ea_dc | ff_hot | 1.95 | ea_x_low_a 0.10784; ea_x_high_a 1.7822; vcross -0.00070478; offset -0.00074164; gain -570.9..-570.9; ea_offset_mv_a -0.74164; ea_gain_db_a 55.131; ea_gain_fb_to_x_a -570.9; ea_x_gain_lo_a 0.25372; ea_x_gain_hi_a 1.5076; ea_p1_level_a 1.95; ea_supply_ua_a 1.0348; ea_tail_vsd_a 1.2116; ea_mgate_a 1.4602; ea_cmp_a 0.18031; ea_cas_x_a 0.17505; ea_pcas_x_vsd_a 0.41831; ea_pcas_d_vsd_a 0.39305; ea_fold_a_a 0.17433; ea_fold_b_a 0.17958; ea_cmp_kohm_a 128.58; ea_x_per_cmp_current_gohm_a -0.32337; ea_x_low_b 0.10784; ea_x_high_b 1.7822; ea_offset_mv_b -0.74164; ea_gain_db_b 55.131; ea_gain_fb_to_x_b -570.9; ea_x_gain_lo_b 0.25372; ea_x_gain_hi_b 1.5076; ea_p1_level_b 0 and 11 more |
-| ea_dc | sf | 1.45 | ea_x_low_a 0.10049; ea_x_high_a 1.3046; vcross 0.00027147; offset 0.00022012; gain -771.67..-771.67; ea_offset_mv_a 0.22012; ea_gain_db_a 57.749; ea_gain_fb_to_x_a -771.67; ea_x_gain_lo_a 0.24366; ea_x_gain_hi_a 1.0525; ea_p1_level_a 1.45; ea_supply_ua_a 1.0099; ea_tail_vsd_a 0.37344; ea_mgate_a 0.63992; ea_cmp_a 0.17278; ea_cas_x_a 0.17157; ea_pcas_x_vsd_a 0.42873; ea_pcas_d_vsd_a 0.42517; ea_fold_a_a 0.17063; ea_fold_b_a 0.17184; ea_cmp_kohm_a 112.77; ea_x_per_cmp_current_gohm_a -0.40041; ea_x_low_b 0.10049; ea_x_high_b 1.3046; ea_offset_mv_b 0.22012; ea_gain_db_b 57.749; ea_gain_fb_to_x_b -771.67; ea_x_gain_lo_b 0.24366; ea_x_gain_hi_b 1.0525; ea_p1_level_b 0 and 11 more |
-| ea_dc | sf | 1.95 | ea_x_low_a 0.10095; ea_x_high_a 1.8065; vcross 0.00075178..0.00075178; offset 0.00069287; gain -790.72..-790.71; ea_offset_mv_a 0.69287; ea_gain_db_a 57.96; ea_gain_fb_to_x_a -790.72; ea_x_gain_lo_a 0.24442; ea_x_gain_hi_a 1.5481; ea_p1_level_a 1.95; ea_supply_ua_a 1.0193; ea_tail_vsd_a 0.87279; ea_mgate_a 1.1394; ea_cmp_a 0.17529; ea_cas_x_a 0.17137; ea_pcas_x_vsd_a 0.4557; ea_pcas_d_vsd_a 0.44388; ea_fold_a_a 0.1707; ea_fold_b_a 0.17462; ea_cmp_kohm_a 112.79; ea_x_per_cmp_current_gohm_a -0.4079; ea_x_low_b 0.10095; ea_x_high_b 1.8065; ea_offset_mv_b 0.69287; ea_gain_db_b 57.96; ea_gain_fb_to_x_b -790.72; ea_x_gain_lo_b 0.24442; ea_x_gain_hi_b 1.5481; ea_p1_level_b 0 and 11 more |
-| ea_dc | fs | 1.45 | ea_x_low_a 0.10978; ea_x_high_a 1.2776; vcross 0.00053782; offset 0.00052066; gain -728.77..-728.77; ea_offset_mv_a 0.52066; ea_gain_db_a 57.252; ea_gain_fb_to_x_a -728.77; ea_x_gain_lo_a 0.25206; ea_x_gain_hi_a 1.0211; ea_p1_level_a 1.45; ea_supply_ua_a 1.0686; ea_tail_vsd_a 0.65605; ea_mgate_a 0.89406; ea_cmp_a 0.18404; ea_cas_x_a 0.1814; ea_pcas_x_vsd_a 0.42911; ea_pcas_d_vsd_a 0.41787; ea_fold_a_a 0.1797; ea_fold_b_a 0.18233; ea_cmp_kohm_a 104.95; ea_x_per_cmp_current_gohm_a -0.38893; ea_x_low_b 0.10978; ea_x_high_b 1.2776; ea_offset_mv_b 0.52066; ea_gain_db_b 57.252; ea_gain_fb_to_x_b -728.77; ea_x_gain_lo_b 0.25206; ea_x_gain_hi_b 1.0211; ea_p1_level_b 0 and 11 more |
-| ea_dc | fs | 1.95 | ea_x_low_a 0.11007; ea_x_high_a 1.7782; vcross 0.0009646; offset 0.00095718; gain -775.03..-775.03; ea_offset_mv_a 0.95718; ea_gain_db_a 57.786; ea_gain_fb_to_x_a -775.03; ea_x_gain_lo_a 0.25311; ea_x_gain_hi_a 1.5133; ea_p1_level_a 1.95; ea_supply_ua_a 1.0783; ea_tail_vsd_a 1.1555; ea_mgate_a 1.3932; ea_cmp_a 0.18637; ea_cas_x_a 0.18118; ea_pcas_x_vsd_a 0.45433; ea_pcas_d_vsd_a 0.43418; ea_fold_a_a 0.18024; ea_fold_b_a 0.18543; ea_cmp_kohm_a 104.95; ea_x_per_cmp_current_gohm_a -0.41158; ea_x_low_b 0.11007; ea_x_high_b 1.7782; ea_offset_mv_b 0.95718; ea_gain_db_b 57.786; ea_gain_fb_to_x_b -775.03; ea_x_gain_lo_b 0.25311; ea_x_gain_hi_b 1.5133; ea_p1_level_b 0 and 11 more |
-| ea_dc | ss_passive_low | 1.45 | ea_x_low_a 0.10028; ea_x_high_a 1.296; vcross 0.00031716; offset 0.00028787; gain -774.88..-774.88; ea_offset_mv_a 0.28787; ea_gain_db_a 57.785; ea_gain_fb_to_x_a -774.88; ea_x_gain_lo_a 0.24409; ea_x_gain_hi_a 1.0637; ea_p1_level_a 1.45; ea_supply_ua_a 1.0834; ea_tail_vsd_a 0.42776; ea_mgate_a 0.68839; ea_cmp_a 0.18073; ea_cas_x_a 0.17923; ea_pcas_x_vsd_a 0.34891; ea_pcas_d_vsd_a 0.34479; ea_fold_a_a 0.17744; ea_fold_b_a 0.17893; ea_cmp_kohm_a 102.71; ea_x_per_cmp_current_gohm_a -0.40491; ea_x_low_b 0.10028; ea_x_high_b 1.296; ea_offset_mv_b 0.28787; ea_gain_db_b 57.785; ea_gain_fb_to_x_b -774.88; ea_x_gain_lo_b 0.24409; ea_x_gain_hi_b 1.0637; ea_p1_level_b 0 and 11 more |
-| ea_dc | ss_passive_low | 1.95 | ea_x_low_a 0.10039; ea_x_high_a 1.7978; vcross 0.00077529..0.00077529; offset 0.00071435; gain -896.11..-896.11; ea_offset_mv_a 0.71435; ea_gain_db_a 59.047; ea_gain_fb_to_x_a -896.11; ea_x_gain_lo_a 0.24774; ea_x_gain_hi_a 1.5531; ea_p1_level_a 1.95; ea_supply_ua_a 1.093; ea_tail_vsd_a 0.92715; ea_mgate_a 1.1881; ea_cmp_a 0.18318; ea_cas_x_a 0.17902; ea_pcas_x_vsd_a 0.37145; ea_pcas_d_vsd_a 0.35959; ea_fold_a_a 0.17798; ea_fold_b_a 0.18214; ea_cmp_kohm_a 102.72; ea_x_per_cmp_current_gohm_a -0.46568; ea_x_low_b 0.10039; ea_x_high_b 1.7978; ea_offset_mv_b 0.71435; ea_gain_db_b 59.047; ea_gain_fb_to_x_b -896.11; ea_x_gain_lo_b 0.24774; ea_x_gain_hi_b 1.5531; ea_p1_level_b 0 and 11 more |
-| ea_dc | ff_passive_high | 1.45 | ea_x_low_a 0.11025; ea_x_high_a 1.2877; vcross 0.00052532..0.00052532; offset 0.0005161..0.0005161; gain -571.99..-571.99; ea_offset_mv_a 0.5161; ea_gain_db_a 55.148; ea_gain_fb_to_x_a -571.99; ea_x_gain_lo_a 0.24676; ea_x_gain_hi_a 1.0382; ea_p1_level_a 1.45; ea_supply_ua_a 1.0022; ea_tail_vsd_a 0.59635; ea_mgate_a 0.84256; ea_cmp_a 0.17588; ea_cas_x_a 0.17352; ea_pcas_x_vsd_a 0.51054; ea_pcas_d_vsd_a 0.49776; ea_fold_a_a 0.17261; ea_fold_b_a 0.17497; ea_cmp_kohm_a 113.53; ea_x_per_cmp_current_gohm_a -0.30302; ea_x_low_b 0.11025; ea_x_high_b 1.2877; ea_offset_mv_b 0.5161; ea_gain_db_b 55.148; ea_gain_fb_to_x_b -571.99; ea_x_gain_lo_b 0.24676; ea_x_gain_hi_b 1.0382; ea_p1_level_b 0 and 11 more |
-| ea_dc | ff_passive_high | 1.95 | ea_x_low_a 0.11095; ea_x_high_a 1.7882; vcross 0.0011556; offset 0.0011159; gain -575.19..-575.19; ea_offset_mv_a 1.1159; ea_gain_db_a 55.196; ea_gain_fb_to_x_a -575.19; ea_x_gain_lo_a 0.24694; ea_x_gain_hi_a 1.4831; ea_p1_level_a 1.95; ea_supply_ua_a 1.0117; ea_tail_vsd_a 1.0957; ea_mgate_a 1.3415; ea_cmp_a 0.17825; ea_cas_x_a 0.17329; ea_pcas_x_vsd_a 0.54004; ea_pcas_d_vsd_a 0.51648; ea_fold_a_a 0.17267; ea_fold_b_a 0.17763; ea_cmp_kohm_a 113.58; ea_x_per_cmp_current_gohm_a -0.30341; ea_x_low_b 0.11095; ea_x_high_b 1.7882; ea_offset_mv_b 1.1159; ea_gain_db_b 55.196; ea_gain_fb_to_x_b -575.19; ea_x_gain_lo_b 0.24694; ea_x_gain_hi_b 1.4831; ea_p1_level_b 0 and 11 more |
-| clk_tran | ss_cold | 1.45 | t_p1_fall 2.202e-05; t_p2_rise 2.2028e-05; t_p2b_fall 2.2026e-05; t_p1b_rise 2.2019e-05; t_p2_fall 2.7021e-05; t_p1_rise 2.7028e-05; t_p1b_fall 2.7027e-05; t_p2b_rise 2.702e-05; clk_nonoverlap_rise_ns 7.58; clk_nonoverlap_fall_ns 7.24; clk_ch2_overlap_rise_ns 7.05; clk_ch2_overlap_fall_ns 6.98; t_clk_rise 2.2005e-05; clk_delay_ns 14.93; p1_f1 2.202e-05; p1_f0 2.2019e-05; p2_r0 2.2027e-05; p2_r1 2.2028e-05; p1b_r0 2.2019e-05; p1b_r1 2.202e-05; p2b_f1 2.2027e-05; p2b_f0 2.2026e-05; clk_p1_fall_ns 0.74; clk_p2_rise_ns 1.13; clk_p1b_rise_ns 1.69; clk_p2b_fall_ns 1.02; iavg 1.9498e-08; ioff 2.4835e-11; clk_supply_na 19.498; clk_supply_en_low_na 0.024835 and 2 more |
-| clk_tran | ss_cold | 1.95 | t_p1_fall 2.2012e-05; t_p2_rise 2.2015e-05; t_p2b_fall 2.2014e-05; t_p1b_rise 2.2012e-05; t_p2_fall 2.7013e-05; t_p1_rise 2.7015e-05; t_p1b_fall 2.7015e-05; t_p2b_rise 2.7013e-05; clk_nonoverlap_rise_ns 2.86; clk_nonoverlap_fall_ns 2.54; clk_ch2_overlap_rise_ns 2.46; clk_ch2_overlap_fall_ns 2.5; t_clk_rise 2.2005e-05; clk_delay_ns 6.66; p1_f1 2.2012e-05; p1_f0 2.2011e-05; p2_r0 2.2014e-05; p2_r1 2.2015e-05; p1b_r0 2.2011e-05; p1b_r1 2.2012e-05; p2b_f1 2.2014e-05; p2b_f0 2.2014e-05; clk_p1_fall_ns 0.75; clk_p2_rise_ns 0.74; clk_p1b_rise_ns 0.87; clk_p2b_fall_ns 0.78; iavg 3.2835e-08; ioff 4.4556e-11; clk_supply_na 32.835; clk_supply_en_low_na 0.044556 and 2 more |
-| clk_tran | ss_hot | 1.45 | t_p1_fall 2.202e-05; t_p2_rise 2.2027e-05; t_p2b_fall 2.2026e-05; t_p1b_rise 2.2019e-05; t_p2_fall 2.702e-05; t_p1_rise 2.7027e-05; t_p1b_fall 2.7026e-05; t_p2b_rise 2.7019e-05; clk_nonoverlap_rise_ns 7.26; clk_nonoverlap_fall_ns 7.04; clk_ch2_overlap_rise_ns 6.92; clk_ch2_overlap_fall_ns 6.89; t_clk_rise 2.2005e-05; clk_delay_ns 14.55; p1_f1 2.202e-05; p1_f0 2.2019e-05; p2_r0 2.2026e-05; p2_r1 2.2027e-05; p1b_r0 2.2018e-05; p1b_r1 2.202e-05; p2b_f1 2.2027e-05; p2b_f0 2.2025e-05; clk_p1_fall_ns 0.79; clk_p2_rise_ns 1.05; clk_p1b_rise_ns 1.49; clk_p2b_fall_ns 1.06; iavg 2.0908e-08; ioff 4.2453e-11; clk_supply_na 20.908; clk_supply_en_low_na 0.042453 and 2 more |
-| clk_tran | ss_hot | 1.95 | t_p1_fall 2.2013e-05; t_p2_rise 2.2017e-05; t_p2b_fall 2.2017e-05; t_p1b_rise 2.2013e-05; t_p2_fall 2.7013e-05; t_p1_rise 2.7017e-05; t_p1b_fall 2.7017e-05; t_p2b_rise 2.7013e-05; clk_nonoverlap_rise_ns 3.68; clk_nonoverlap_fall_ns 3.44; clk_ch2_overlap_rise_ns 3.46; clk_ch2_overlap_fall_ns 3.46; t_clk_rise 2.2005e-05; clk_delay_ns 8.47; p1_f1 2.2014e-05; p1_f0 2.2013e-05; p2_r0 2.2017e-05; p2_r1 2.2018e-05; p1b_r0 2.2013e-05; p1b_r1 2.2014e-05; p2b_f1 2.2017e-05; p2b_f0 2.2016e-05; clk_p1_fall_ns 0.59; clk_p2_rise_ns 0.79; clk_p1b_rise_ns 1.05; clk_p2b_fall_ns 0.83; iavg 3.5212e-08; ioff 6.3914e-11; clk_supply_na 35.212; clk_supply_en_low_na 0.063914 and 2 more |
-| clk_tran | ff_cold | 1.45 | t_p1_fall 2.2017e-05; t_p2_rise 2.2022e-05; t_p2b_fall 2.2022e-05; t_p1b_rise 2.2017e-05; t_p2_fall 2.7018e-05; t_p1_rise 2.7023e-05; t_p1b_fall 2.7023e-05; t_p2b_rise 2.7018e-05; clk_nonoverlap_rise_ns 5.71; clk_nonoverlap_fall_ns 5.39; clk_ch2_overlap_rise_ns 5.26; clk_ch2_overlap_fall_ns 5.15; t_clk_rise 2.2005e-05; clk_delay_ns 11.78; p1_f1 2.2017e-05; p1_f0 2.2016e-05; p2_r0 2.2022e-05; p2_r1 2.2023e-05; p1b_r0 2.2016e-05; p1b_r1 2.2017e-05; p2b_f1 2.2022e-05; p2b_f0 2.2021e-05; clk_p1_fall_ns 0.79; clk_p2_rise_ns 1.04; clk_p1b_rise_ns 1.3; clk_p2b_fall_ns 0.86; iavg 2.0796e-08; ioff 2.494e-11; clk_supply_na 20.796; clk_supply_en_low_na 0.02494 and 2 more |
-| clk_tran | ff_cold | 1.95 | t_p1_fall 2.2011e-05; t_p2_rise 2.2013e-05; t_p2b_fall 2.2013e-05; t_p1b_rise 2.2011e-05; t_p2_fall 2.7012e-05; t_p1_rise 2.7014e-05; t_p1b_fall 2.7013e-05; t_p2b_rise 2.7011e-05; clk_nonoverlap_rise_ns 2.22; clk_nonoverlap_fall_ns 2.08; clk_ch2_overlap_rise_ns 1.98; clk_ch2_overlap_fall_ns 1.97; t_clk_rise 2.2005e-05; clk_delay_ns 5.95; p1_f1 2.2011e-05; p1_f0 2.2011e-05; p2_r0 2.2013e-05; p2_r1 2.2014e-05; p1b_r0 2.2011e-05; p1b_r1 2.2011e-05; p2b_f1 2.2013e-05; p2b_f0 2.2012e-05; clk_p1_fall_ns 0.51; clk_p2_rise_ns 0.72; clk_p1b_rise_ns 0.7; clk_p2b_fall_ns 0.74; iavg 3.7453e-08; ioff 4.0539e-11; clk_supply_na 37.453; clk_supply_en_low_na 0.040538 and 2 more |
-| clk_tran | ff_hot | 1.45 | t_p1_fall 2.2016e-05; t_p2_rise 2.2021e-05; t_p2b_fall 2.2021e-05; t_p1b_rise 2.2016e-05; t_p2_fall 2.7017e-05; t_p1_rise 2.7022e-05; t_p1b_fall 2.7021e-05; t_p2b_rise 2.7016e-05; clk_nonoverlap_rise_ns 5.21; clk_nonoverlap_fall_ns 5.01; clk_ch2_overlap_rise_ns 4.82; clk_ch2_overlap_fall_ns 4.87; t_clk_rise 2.2005e-05; clk_delay_ns 10.96; p1_f1 2.2016e-05; p1_f0 2.2016e-05; p2_r0 2.2021e-05; p2_r1 2.2022e-05; p1b_r0 2.2015e-05; p1b_r1 2.2016e-05; p2b_f1 2.2021e-05; p2b_f0 2.202e-05; clk_p1_fall_ns 0.65; clk_p2_rise_ns 0.96; clk_p1b_rise_ns 1.19; clk_p2b_fall_ns 0.98; iavg 2.257e-08; ioff 7.2764e-11; clk_supply_na 22.57; clk_supply_en_low_na 0.072764 and 2 more |
-| clk_tran | ff_hot | 1.95 | t_p1_fall 2.2012e-05; t_p2_rise 2.2014e-05; t_p2b_fall 2.2014e-05; t_p1b_rise 2.2012e-05; t_p2_fall 2.7012e-05; t_p1_rise 2.7015e-05; t_p1b_fall 2.7014e-05; t_p2b_rise 2.7012e-05; clk_nonoverlap_rise_ns 2.82; clk_nonoverlap_fall_ns 2.59; clk_ch2_overlap_rise_ns 2.51; clk_ch2_overlap_fall_ns 2.55; t_clk_rise 2.2005e-05; clk_delay_ns 6.55; p1_f1 2.2012e-05; p1_f0 2.2011e-05; p2_r0 2.2014e-05; p2_r1 2.2015e-05; p1b_r0 2.2011e-05; p1b_r1 2.2012e-05; p2b_f1 2.2014e-05; p2b_f0 2.2014e-05; clk_p1_fall_ns 0.57; clk_p2_rise_ns 0.82; clk_p1b_rise_ns 0.96; clk_p2b_fall_ns 0.69; iavg 3.8377e-08; ioff 9.547e-11; clk_supply_na 38.377; clk_supply_en_low_na 0.09547 and 2 more |
-| clk_tran | sf | 1.45 | t_p1_fall 2.2019e-05; t_p2_rise 2.2026e-05; t_p2b_fall 2.2025e-05; t_p1b_rise 2.2019e-05; t_p2_fall 2.702e-05; t_p1_rise 2.7027e-05; t_p1b_fall 2.7026e-05; t_p2b_rise 2.702e-05; clk_nonoverlap_rise_ns 6.96; clk_nonoverlap_fall_ns 6.72; clk_ch2_overlap_rise_ns 6.35; clk_ch2_overlap_fall_ns 6.41; t_clk_rise 2.2005e-05; clk_delay_ns 13.84; p1_f1 2.2019e-05; p1_f0 2.2018e-05; p2_r0 2.2025e-05; p2_r1 2.2026e-05; p1b_r0 2.2018e-05; p1b_r1 2.2019e-05; p2b_f1 2.2025e-05; p2b_f0 2.2024e-05; clk_p1_fall_ns 0.71; clk_p2_rise_ns 1.11; clk_p1b_rise_ns 1.63; clk_p2b_fall_ns 1.02; iavg 2.1071e-08; ioff 2.9435e-11; clk_supply_na 21.071; clk_supply_en_low_na 0.029435 and 2 more |
-| clk_tran | sf | 1.95 | t_p1_fall 2.2012e-05; t_p2_rise 2.2015e-05; t_p2b_fall 2.2015e-05; t_p1b_rise 2.2012e-05; t_p2_fall 2.7013e-05; t_p1_rise 2.7016e-05; t_p1b_fall 2.7015e-05; t_p2b_rise 2.7013e-05; clk_nonoverlap_rise_ns 3; clk_nonoverlap_fall_ns 2.82; clk_ch2_overlap_rise_ns 2.61; clk_ch2_overlap_fall_ns 2.6; t_clk_rise 2.2005e-05; clk_delay_ns 7.05; p1_f1 2.2012e-05; p1_f0 2.2012e-05; p2_r0 2.2015e-05; p2_r1 2.2015e-05; p1b_r0 2.2011e-05; p1b_r1 2.2012e-05; p2b_f1 2.2015e-05; p2b_f0 2.2014e-05; clk_p1_fall_ns 0.51; clk_p2_rise_ns 0.7; clk_p1b_rise_ns 1; clk_p2b_fall_ns 0.75; iavg 3.6288e-08; ioff 4.766e-11; clk_supply_na 36.288; clk_supply_en_low_na 0.04766 and 2 more |
-| clk_tran | fs | 1.45 | t_p1_fall 2.2017e-05; t_p2_rise 2.2023e-05; t_p2b_fall 2.2022e-05; t_p1b_rise 2.2017e-05; t_p2_fall 2.7017e-05; t_p1_rise 2.7023e-05; t_p1b_fall 2.7022e-05; t_p2b_rise 2.7017e-05; clk_nonoverlap_rise_ns 5.73; clk_nonoverlap_fall_ns 5.49; clk_ch2_overlap_rise_ns 5.38; clk_ch2_overlap_fall_ns 5.43; t_clk_rise 2.2005e-05; clk_delay_ns 12.11; p1_f1 2.2018e-05; p1_f0 2.2017e-05; p2_r0 2.2022e-05; p2_r1 2.2023e-05; p1b_r0 2.2016e-05; p1b_r1 2.2017e-05; p2b_f1 2.2023e-05; p2b_f0 2.2022e-05; clk_p1_fall_ns 0.77; clk_p2_rise_ns 0.97; clk_p1b_rise_ns 1.22; clk_p2b_fall_ns 0.9; iavg 2.0743e-08; ioff 2.5278e-11; clk_supply_na 20.743; clk_supply_en_low_na 0.025278 and 2 more |
-| clk_tran | fs | 1.95 | t_p1_fall 2.2012e-05; t_p2_rise 2.2015e-05; t_p2b_fall 2.2015e-05; t_p1b_rise 2.2012e-05; t_p2_fall 2.7012e-05; t_p1_rise 2.7015e-05; t_p1b_fall 2.7014e-05; t_p2b_rise 2.7012e-05; clk_nonoverlap_rise_ns 2.71; clk_nonoverlap_fall_ns 2.68; clk_ch2_overlap_rise_ns 2.54; clk_ch2_overlap_fall_ns 2.55; t_clk_rise 2.2005e-05; clk_delay_ns 7.27; p1_f1 2.2013e-05; p1_f0 2.2012e-05; p2_r0 2.2015e-05; p2_r1 2.2015e-05; p1b_r0 2.2012e-05; p1b_r1 2.2012e-05; p2b_f1 2.2015e-05; p2b_f0 2.2014e-05; clk_p1_fall_ns 0.75; clk_p2_rise_ns 0.74; clk_p1b_rise_ns 0.82; clk_p2b_fall_ns 0.75; iavg 3.6487e-08; ioff 4.2775e-11; clk_supply_na 36.487; clk_supply_en_low_na 0.042775 and 2 more |
-| clk_tran | ss_passive_low | 1.45 | t_p1_fall 2.202e-05; t_p2_rise 2.2027e-05; t_p2b_fall 2.2026e-05; t_p1b_rise 2.2019e-05; t_p2_fall 2.702e-05; t_p1_rise 2.7028e-05; t_p1b_fall 2.7027e-05; t_p2b_rise 2.702e-05; clk_nonoverlap_rise_ns 7.33; clk_nonoverlap_fall_ns 7.15; clk_ch2_overlap_rise_ns 6.94; clk_ch2_overlap_fall_ns 6.9; t_clk_rise 2.2005e-05; clk_delay_ns 14.66; p1_f1 2.202e-05; p1_f0 2.2019e-05; p2_r0 2.2026e-05; p2_r1 2.2028e-05; p1b_r0 2.2019e-05; p1b_r1 2.202e-05; p2b_f1 2.2027e-05; p2b_f0 2.2026e-05; clk_p1_fall_ns 0.79; clk_p2_rise_ns 1.01; clk_p1b_rise_ns 1.51; clk_p2b_fall_ns 1.01; iavg 2.0169e-08; ioff 2.5594e-11; clk_supply_na 20.169; clk_supply_en_low_na 0.025594 and 2 more |
-| clk_tran | ss_passive_low | 1.95 | t_p1_fall 2.2013e-05; t_p2_rise 2.2016e-05; t_p2b_fall 2.2016e-05; t_p1b_rise 2.2013e-05; t_p2_fall 2.7013e-05; t_p1_rise 2.7016e-05; t_p1b_fall 2.7016e-05; t_p2b_rise 2.7013e-05; clk_nonoverlap_rise_ns 3.23; clk_nonoverlap_fall_ns 3.09; clk_ch2_overlap_rise_ns 3.02; clk_ch2_overlap_fall_ns 3.04; t_clk_rise 2.2005e-05; clk_delay_ns 7.95; p1_f1 2.2013e-05; p1_f0 2.2013e-05; p2_r0 2.2016e-05; p2_r1 2.2017e-05; p1b_r0 2.2012e-05; p1b_r1 2.2013e-05; p2b_f1 2.2016e-05; p2b_f0 2.2015e-05; clk_p1_fall_ns 0.53; clk_p2_rise_ns 0.8; clk_p1b_rise_ns 0.97; clk_p2b_fall_ns 0.8; iavg 3.4371e-08; ioff 4.5377e-11; clk_supply_na 34.371; clk_supply_en_low_na 0.045377 and 2 more |
-| clk_tran | ff_passive_high | 1.45 | t_p1_fall 2.2016e-05; t_p2_rise 2.2022e-05; t_p2b_fall 2.2021e-05; t_p1b_rise 2.2016e-05; t_p2_fall 2.7017e-05; t_p1_rise 2.7022e-05; t_p1b_fall 2.7022e-05; t_p2b_rise 2.7017e-05; clk_nonoverlap_rise_ns 5.46; clk_nonoverlap_fall_ns 5.19; clk_ch2_overlap_rise_ns 4.9; clk_ch2_overlap_fall_ns 4.95; t_clk_rise 2.2005e-05; clk_delay_ns 11.31; p1_f1 2.2017e-05; p1_f0 2.2016e-05; p2_r0 2.2021e-05; p2_r1 2.2022e-05; p1b_r0 2.2016e-05; p1b_r1 2.2017e-05; p2b_f1 2.2021e-05; p2b_f0 2.2021e-05; clk_p1_fall_ns 0.59; clk_p2_rise_ns 0.87; clk_p1b_rise_ns 1.2; clk_p2b_fall_ns 0.88; iavg 2.1608e-08; ioff 2.713e-11; clk_supply_na 21.608; clk_supply_en_low_na 0.02713 and 2 more |
-| clk_tran | ff_passive_high | 1.95 | t_p1_fall 2.2011e-05; t_p2_rise 2.2014e-05; t_p2b_fall 2.2014e-05; t_p1b_rise 2.2011e-05; t_p2_fall 2.7012e-05; t_p1_rise 2.7014e-05; t_p1b_fall 2.7014e-05; t_p2b_rise 2.7012e-05; clk_nonoverlap_rise_ns 2.43; clk_nonoverlap_fall_ns 2.39; clk_ch2_overlap_rise_ns 2.31; clk_ch2_overlap_fall_ns 2.26; t_clk_rise 2.2005e-05; clk_delay_ns 6.47; p1_f1 2.2012e-05; p1_f0 2.2011e-05; p2_r0 2.2014e-05; p2_r1 2.2014e-05; p1b_r0 2.2011e-05; p1b_r1 2.2012e-05; p2b_f1 2.2014e-05; p2b_f0 2.2013e-05; clk_p1_fall_ns 0.43; clk_p2_rise_ns 0.68; clk_p1b_rise_ns 0.81; clk_p2b_fall_ns 0.67; iavg 3.7979e-08; ioff 4.3096e-11; clk_supply_na 37.979; clk_supply_en_low_na 0.043096 and 2 more |
-| drv_dc | ss_cold | 1.45 | fb_error_mv 0.095152; x_0 0.51917; x_10u 0.60355; x_200u 0.7303; g2_0 3.1159e-05; g2_10u 0.00028613; g2_200u 0.0039769; g_200u 0.50292; ivin_0 -1.327e-06; iport_0 1.0438e-06; x_0_v 0.51917; x_10u_v 0.60354; x_200u_v 0.7303; g_200u_v 0.50292; g2_0_us 31.159; g2_10u_us 286.13; g2_200u_us 3976.9; iq_drv_eco_ua 0.28319; iq_with_divider_eco_ua 1.327; cg_noload_pf 0.52266; x_0n 0.60959; x_3m 0.9282; g2_3m 0.02451; g2_0n 0.00033047; g_3m 0.3427; ivin_0n -1.4732e-05; iport_0n 1.0438e-06; x_0_normal_v 0.60959; x_3m_v 0.9282; g_3m_v 0.3427 and 11 more |
-| drv_dc | ss_cold | 1.95 | fb_error_mv 0.095152; x_0 0.49376; x_10u 0.57484; x_200u 0.69332; g2_0 3.1736e-05; g2_10u 0.0003028; g2_200u 0.0043043; g_200u 1.0368; ivin_0 -1.2928e-06; iport_0 1.0438e-06; x_0_v 0.49376; x_10u_v 0.57484; x_200u_v 0.69332; g_200u_v 1.0368; g2_0_us 31.735; g2_10u_us 302.8; g2_200u_us 4304.4; iq_drv_eco_ua 0.24899; iq_with_divider_eco_ua 1.2928; cg_noload_pf 0.51224; x_0n 0.58125; x_3m 0.86887; g2_3m 0.029926; g2_0n 0.00035651; g_3m 0.87925; ivin_0n -1.4485e-05; iport_0n 1.0438e-06; x_0_normal_v 0.58125; x_3m_v 0.86887; g_3m_v 0.87925 and 11 more |
-| drv_dc | ss_hot | 1.45 | fb_error_mv 0.095167; x_0 0.34403; x_10u 0.46402; x_200u 0.62824; g2_0 2.1039e-05; g2_10u 0.00020972; g2_200u 0.0031908; g_200u 0.79946; ivin_0 -1.3016e-06; iport_0 1.0439e-06; x_0_v 0.34403; x_10u_v 0.46402; x_200u_v 0.62824; g_200u_v 0.79946; g2_0_us 21.039; g2_10u_us 209.72; g2_200u_us 3190.8; iq_drv_eco_ua 0.25775; iq_with_divider_eco_ua 1.3016; cg_noload_pf 0.52232; x_0n 0.46825; x_3m 0.87518; g2_3m 0.019536; g2_0n 0.00022654; g_3m 0.57191; ivin_0n -1.3491e-05; iport_0n 1.0438e-06; x_0_normal_v 0.46825; x_3m_v 0.87518; g_3m_v 0.5719 and 11 more |
-| drv_dc | ss_hot | 1.95 | fb_error_mv 0.095175; x_0 0.30924; x_10u 0.43377; x_200u 0.59587; g2_0 2.0192e-05; g2_10u 0.00020562; g2_200u 0.0033483; g_200u 1.3347; ivin_0 -1.2813e-06; iport_0 1.0439e-06; x_0_v 0.30923; x_10u_v 0.43377; x_200u_v 0.59587; g_200u_v 1.3347; g2_0_us 20.192; g2_10u_us 205.62; g2_200u_us 3348.3; iq_drv_eco_ua 0.23747; iq_with_divider_eco_ua 1.2813; cg_noload_pf 0.52119; x_0n 0.43885; x_3m 0.817; g2_3m 0.023461; g2_0n 0.00022569; g_3m 1.1105; ivin_0n -1.3445e-05; iport_0n 1.0439e-06; x_0_normal_v 0.43885; x_3m_v 0.817; g_3m_v 1.1105 and 11 more |
-| drv_dc | ff_cold | 1.45 | fb_error_mv 0.095147; x_0 0.50423; x_10u 0.58696; x_200u 0.73183; g2_0 3.8507e-05; g2_10u 0.00026294; g2_200u 0.0034747; g_200u 0.58689; ivin_0 -1.7634e-06; iport_0 1.4122e-06; x_0_v 0.50423; x_10u_v 0.58696; x_200u_v 0.73184; g_200u_v 0.58689; g2_0_us 38.507; g2_10u_us 262.94; g2_200u_us 3474.7; iq_drv_eco_ua 0.35121; iq_with_divider_eco_ua 1.7634; cg_noload_pf 0.55972; x_0n 0.58575; x_3m 0.94569; g2_3m 0.024109; g2_0n 0.00025646; g_3m 0.42609; ivin_0n -1.3477e-05; iport_0n 1.4121e-06; x_0_normal_v 0.58575; x_3m_v 0.94569; g_3m_v 0.42609 and 11 more |
-| drv_dc | ff_cold | 1.95 | fb_error_mv 0.095148; x_0 0.45709; x_10u 0.53273; x_200u 0.65532; g2_0 4.0456e-05; g2_10u 0.00030015; g2_200u 0.0040947; g_200u 1.1555; ivin_0 -1.6661e-06; iport_0 1.4122e-06; x_0_v 0.45709; x_10u_v 0.53273; x_200u_v 0.65532; g_200u_v 1.1555; g2_0_us 40.456; g2_10u_us 300.14; g2_200u_us 4094.7; iq_drv_eco_ua 0.25395; iq_with_divider_eco_ua 1.6661; cg_noload_pf 0.55781; x_0n 0.53239; x_3m 0.83825; g2_3m 0.029124; g2_0n 0.00029761; g_3m 0.99644; ivin_0n -1.264e-05; iport_0n 1.4122e-06; x_0_normal_v 0.53239; x_3m_v 0.83825; g_3m_v 0.99643 and 11 more |
-| drv_dc | ff_hot | 1.45 | fb_error_mv 0.095171; x_0 0.31217; x_10u 0.4264; x_200u 0.6009; g2_0 2.6303e-05; g2_10u 0.0002032; g2_200u 0.002954; g_200u 0.92142; ivin_0 -1.6822e-06; iport_0 1.4122e-06; x_0_v 0.31217; x_10u_v 0.4264; x_200u_v 0.6009; g_200u_v 0.92142; g2_0_us 26.303; g2_10u_us 203.2; g2_200u_us 2954; iq_drv_eco_ua 0.26993; iq_with_divider_eco_ua 1.6822; cg_noload_pf 0.55777; x_0n 0.42177; x_3m 0.86278; g2_3m 0.019004; g2_0n 0.0001877; g_3m 0.68865; ivin_0n -1.2004e-05; iport_0n 1.4123e-06; x_0_normal_v 0.42178; x_3m_v 0.86278; g_3m_v 0.68865 and 11 more |
-| drv_dc | ff_hot | 1.95 | fb_error_mv 0.095202; x_0 0.24926; x_10u 0.37399; x_200u 0.54045; g2_0 2.2913e-05; g2_10u 0.00019712; g2_200u 0.0032919; g_200u 1.4892; ivin_0 -1.6519e-06; iport_0 1.4122e-06; x_0_v 0.24926; x_10u_v 0.37399; x_200u_v 0.54045; g_200u_v 1.4892; g2_0_us 22.913; g2_10u_us 197.12; g2_200u_us 3291.9; iq_drv_eco_ua 0.23966; iq_with_divider_eco_ua 1.6519; cg_noload_pf 0.56169; x_0n 0.37001; x_3m 0.76407; g2_3m 0.023365; g2_0n 0.00018365; g_3m 1.2592; ivin_0n -1.1872e-05; iport_0n 1.4122e-06; x_0_normal_v 0.37; x_3m_v 0.76407; g_3m_v 1.2592 and 11 more |
-| drv_dc | sf | 1.45 | fb_error_mv 0.095154; x_0 0.38823; x_10u 0.48751; x_200u 0.63959; g2_0 2.8433e-05; g2_10u 0.00023727; g2_200u 0.0033039; g_200u 0.63678; ivin_0 -1.4913e-06; iport_0 1.2003e-06; x_0_v 0.38823; x_10u_v 0.48751; x_200u_v 0.63959; g_200u_v 0.63678; g2_0_us 28.433; g2_10u_us 237.27; g2_200u_us 3303.9; iq_drv_eco_ua 0.29097; iq_with_divider_eco_ua 1.4913; cg_noload_pf 0.5333; x_0n 0.48517; x_3m 0.87969; g2_3m 0.020352; g2_0n 0.00022644; g_3m 0.43995; ivin_0n -1.2405e-05; iport_0n 1.2003e-06; x_0_normal_v 0.48517; x_3m_v 0.87969; g_3m_v 0.43995 and 11 more |
-| drv_dc | sf | 1.95 | fb_error_mv 0.095163; x_0 0.35009; x_10u 0.45039; x_200u 0.59245; g2_0 2.6714e-05; g2_10u 0.0002449; g2_200u 0.0036805; g_200u 1.1853; ivin_0 -1.4526e-06; iport_0 1.2004e-06; x_0_v 0.35009; x_10u_v 0.45039; x_200u_v 0.59245; g_200u_v 1.1853; g2_0_us 26.714; g2_10u_us 244.9; g2_200u_us 3680.5; iq_drv_eco_ua 0.25227; iq_with_divider_eco_ua 1.4526; cg_noload_pf 0.53258; x_0n 0.44884; x_3m 0.79834; g2_3m 0.025199; g2_0n 0.00023698; g_3m 0.99129; ivin_0n -1.2197e-05; iport_0n 1.2003e-06; x_0_normal_v 0.44884; x_3m_v 0.79834; g_3m_v 0.99129 and 11 more |
-| drv_dc | fs | 1.45 | fb_error_mv 0.095149; x_0 0.43919; x_10u 0.53842; x_200u 0.68698; g2_0 2.809e-05; g2_10u 0.00023994; g2_200u 0.0034341; g_200u 0.78305; ivin_0 -1.4661e-06; iport_0 1.2004e-06; x_0_v 0.43919; x_10u_v 0.53842; x_200u_v 0.68698; g_200u_v 0.78305; g2_0_us 28.09; g2_10u_us 239.94; g2_200u_us 3434.1; iq_drv_eco_ua 0.26576; iq_with_divider_eco_ua 1.4661; cg_noload_pf 0.53329; x_0n 0.54283; x_3m 0.91535; g2_3m 0.021719; g2_0n 0.00026233; g_3m 0.58427; ivin_0n -1.3863e-05; iport_0n 1.2003e-06; x_0_normal_v 0.54283; x_3m_v 0.91535; g_3m_v 0.58427 and 11 more |
-| drv_dc | fs | 1.95 | fb_error_mv 0.095152; x_0 0.40162; x_10u 0.50231; x_200u 0.64204; g2_0 2.6336e-05; g2_10u 0.0002465; g2_200u 0.0037714; g_200u 1.3306; ivin_0 -1.4361e-06; iport_0 1.2003e-06; x_0_v 0.40162; x_10u_v 0.50231; x_200u_v 0.64204; g_200u_v 1.3306; g2_0_us 26.336; g2_10u_us 246.5; g2_200u_us 3771.4; iq_drv_eco_ua 0.23574; iq_with_divider_eco_ua 1.4361; cg_noload_pf 0.53324; x_0n 0.50732; x_3m 0.84219; g2_3m 0.025903; g2_0n 0.00027444; g_3m 1.1344; ivin_0n -1.3723e-05; iport_0n 1.2003e-06; x_0_normal_v 0.50732; x_3m_v 0.84219; g_3m_v 1.1344 and 11 more |
-| drv_dc | ss_passive_low | 1.45 | fb_error_mv 0.095146; x_0 0.43811; x_10u 0.52868; x_200u 0.67214; g2_0 3.3984e-05; g2_10u 0.00025073; g2_200u 0.0035372; g_200u 0.66148; ivin_0 -1.699e-06; iport_0 1.4121e-06; x_0_v 0.43811; x_10u_v 0.52868; x_200u_v 0.67214; g_200u_v 0.66148; g2_0_us 33.984; g2_10u_us 250.74; g2_200u_us 3537.2; iq_drv_eco_ua 0.28682; iq_with_divider_eco_ua 1.699; cg_noload_pf 0.51814; x_0n 0.53355; x_3m 0.89818; g2_3m 0.021405; g2_0n 0.00027745; g_3m 0.46503; ivin_0n -1.4332e-05; iport_0n 1.4122e-06; x_0_normal_v 0.53355; x_3m_v 0.89818; g_3m_v 0.46503 and 11 more |
-| drv_dc | ss_passive_low | 1.95 | fb_error_mv 0.095149; x_0 0.40932; x_10u 0.50074; x_200u 0.63862; g2_0 3.2646e-05; g2_10u 0.00025492; g2_200u 0.0037859; g_200u 1.1962; ivin_0 -1.6656e-06; iport_0 1.4121e-06; x_0_v 0.40932; x_10u_v 0.50074; x_200u_v 0.63862; g_200u_v 1.1962; g2_0_us 32.646; g2_10u_us 254.92; g2_200u_us 3785.9; iq_drv_eco_ua 0.25346; iq_with_divider_eco_ua 1.6656; cg_noload_pf 0.51599; x_0n 0.50623; x_3m 0.83923; g2_3m 0.025723; g2_0n 0.00028688; g_3m 1.0027; ivin_0n -1.4236e-05; iport_0n 1.4121e-06; x_0_normal_v 0.50623; x_3m_v 0.83923; g_3m_v 1.0027 and 11 more |
-| drv_dc | ff_passive_high | 1.45 | fb_error_mv 0.095155; x_0 0.38786; x_10u 0.4967; x_200u 0.65584; g2_0 2.3618e-05; g2_10u 0.00022587; g2_200u 0.003174; g_200u 0.76637; ivin_0 -1.313e-06; iport_0 1.0438e-06; x_0_v 0.38786; x_10u_v 0.4967; x_200u_v 0.65584; g_200u_v 0.76637; g2_0_us 23.619; g2_10u_us 225.87; g2_200u_us 3174; iq_drv_eco_ua 0.26923; iq_with_divider_eco_ua 1.313; cg_noload_pf 0.54949; x_0n 0.49365; x_3m 0.89916; g2_3m 0.020827; g2_0n 0.000213; g_3m 0.56694; ivin_0n -1.2046e-05; iport_0n 1.0438e-06; x_0_normal_v 0.49365; x_3m_v 0.89916; g_3m_v 0.56694 and 11 more |
-| drv_dc | ff_passive_high | 1.95 | fb_error_mv 0.095166; x_0 0.33588; x_10u 0.4468; x_200u 0.59045; g2_0 2.1325e-05; g2_10u 0.00023669; g2_200u 0.0036791; g_200u 1.3345; ivin_0 -1.2796e-06; iport_0 1.0438e-06; x_0_v 0.33588; x_10u_v 0.44681; x_200u_v 0.59045; g_200u_v 1.3345; g2_0_us 21.325; g2_10u_us 236.69; g2_200u_us 3679.1; iq_drv_eco_ua 0.2358; iq_with_divider_eco_ua 1.2796; cg_noload_pf 0.55245; x_0n 0.44464; x_3m 0.79571; g2_3m 0.025329; g2_0n 0.00022617; g_3m 1.1373; ivin_0n -1.1793e-05; iport_0n 1.0437e-06; x_0_normal_v 0.44464; x_3m_v 0.79571; g_3m_v 1.1373 and 11 more |
-| fb_dc | ss_cold | 1.45 | fb_error_mv 0.095152; divider_ua 1.0438; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 50.155; rx_normal_kohm 9.9465 |
-| fb_dc | ss_cold | 1.95 | fb_error_mv 0.095152; divider_ua 1.0438; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 50.155; rx_normal_kohm 9.9065 |
-| fb_dc | ss_hot | 1.45 | fb_error_mv 0.095156; divider_ua 1.0439; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 53.295; rx_normal_kohm 10.617 |
-| fb_dc | ss_hot | 1.95 | fb_error_mv 0.095156; divider_ua 1.0439; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 53.295; rx_normal_kohm 10.565 |
-| fb_dc | ff_cold | 1.45 | fb_error_mv 0.095147; divider_ua 1.4122; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 38.17; rx_normal_kohm 7.5627 |
-| fb_dc | ff_cold | 1.95 | fb_error_mv 0.095147; divider_ua 1.4122; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 38.17; rx_normal_kohm 7.5421 |
-| fb_dc | ff_hot | 1.45 | fb_error_mv 0.095152; divider_ua 1.4122; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 40.557; rx_normal_kohm 8.089 |
-| fb_dc | ff_hot | 1.95 | fb_error_mv 0.095152; divider_ua 1.4122; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 40.557; rx_normal_kohm 8.0522 |
-| fb_dc | sf | 1.45 | fb_error_mv 0.095147; divider_ua 1.2004; cout_pf 100.37; cc_pf 14.544; cx_pf 19.998; rx_eco_kohm 45.688; rx_normal_kohm 9.0775 |
-| fb_dc | sf | 1.95 | fb_error_mv 0.095147; divider_ua 1.2004; cout_pf 100.37; cc_pf 14.544; cx_pf 19.998; rx_eco_kohm 45.688; rx_normal_kohm 9.0421 |
-| fb_dc | fs | 1.45 | fb_error_mv 0.095147; divider_ua 1.2004; cout_pf 100.37; cc_pf 14.544; cx_pf 19.998; rx_eco_kohm 45.688; rx_normal_kohm 9.0943 |
-| fb_dc | fs | 1.95 | fb_error_mv 0.095147; divider_ua 1.2004; cout_pf 100.37; cc_pf 14.544; cx_pf 19.998; rx_eco_kohm 45.688; rx_normal_kohm 9.0507 |
-| fb_dc | ss_passive_low | 1.45 | fb_error_mv 0.095144; divider_ua 1.4121; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 38.66; rx_normal_kohm 7.7295 |
-| fb_dc | ss_passive_low | 1.95 | fb_error_mv 0.095144; divider_ua 1.4121; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 38.66; rx_normal_kohm 7.6825 |
-| fb_dc | ff_passive_high | 1.45 | fb_error_mv 0.095149; divider_ua 1.0438; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 52.409; rx_normal_kohm 10.382 |
-| fb_dc | ff_passive_high | 1.95 | fb_error_mv 0.095149; divider_ua 1.0438; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 52.409; rx_normal_kohm 10.351 |
-| biasstart | ss_cold | 1.45 | vr_final 0.054611; start_en_us 1.9891; start_dead_us 2.8003; start_us 2.8003; inj_eco 5.1872e-17; inj_nrm 5.187e-17; det_eco 0.0043368; ok_share 0.76551; ok_us 44.541; vr_ramp 0.054611; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 6.9212e-07; idd_nrm 1.6845e-06; iu_eco 7.1496e-08; iu_nrm 3.365e-07; idd_eco_ua 0.69212; idd_normal_ua 1.6845; iu_eco_na 71.496; iu_normal_na 336.5; injector_pct 7.2552e-08; vr_d 0.056081; vin_rise 1.2743; vin_fall 1.2293; vref_fall 0.51765; vref_rise 0.5216; okd_low 1.4799e-05; vin_rise_v 1.2743; vin_fall_v 1.2292; vin_hyst_mv 45.021 and 14 more |
-| biasstart | ss_cold | 1.95 | vr_final 0.058156; start_en_us 1.4791; start_dead_us 1.7391; start_us 1.7391; inj_eco 1.0795e-16; inj_nrm 1.0793e-16; det_eco 0.024456; ok_share 0.80669; ok_us 36.718; vr_ramp 0.058156; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 8.7753e-07; idd_nrm 2.0462e-06; iu_eco 8.1957e-08; iu_nrm 3.8775e-07; idd_eco_ua 0.87753; idd_normal_ua 2.0462; iu_eco_na 81.957; iu_normal_na 387.75; injector_pct 1.3171e-07; vr_d 0.056081; vin_rise 1.2742; vin_fall 1.2293; vref_fall 0.51765; vref_rise 0.5216; okd_low -4.1586e-05; vin_rise_v 1.2742; vin_fall_v 1.2293; vin_hyst_mv 44.915 and 14 more |
-| biasstart | ss_hot | 1.45 | vr_final 0.083593; start_en_us 1.9279; start_dead_us 2.7659; start_us 2.7659; inj_eco 2.9581e-13; inj_nrm 2.9581e-13; det_eco 0.0042734; ok_share 0.86057; ok_us 26.485; vr_ramp 0.083593; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 9.3337e-07; idd_nrm 2.4395e-06; iu_eco 1.0194e-07; iu_nrm 4.9346e-07; idd_eco_ua 0.93337; idd_normal_ua 2.4395; iu_eco_na 101.94; iu_normal_na 493.46; injector_pct 0.00029018; vr_d 0.085058; vin_rise 1.333; vin_fall 1.292; vref_fall 0.46125; vref_rise 0.4658; okd_low 9.7975e-05; vin_rise_v 1.333; vin_fall_v 1.292; vin_hyst_mv 40.997 and 14 more |
-| biasstart | ss_hot | 1.95 | vr_final 0.087154; start_en_us 1.5948; start_dead_us 1.9294; start_us 1.9294; inj_eco 3.9053e-13; inj_nrm 3.9053e-13; det_eco 0.015086; ok_share 0.87771; ok_us 23.228; vr_ramp 0.087154; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.0978e-06; idd_nrm 2.7663e-06; iu_eco 1.1168e-07; iu_nrm 5.3566e-07; idd_eco_ua 1.0978; idd_normal_ua 2.7664; iu_eco_na 111.68; iu_normal_na 535.66; injector_pct 0.0003497; vr_d 0.085058; vin_rise 1.3334; vin_fall 1.292; vref_fall 0.46125; vref_rise 0.4658; okd_low -8.4711e-05; vin_rise_v 1.3334; vin_fall_v 1.292; vin_hyst_mv 41.309 and 14 more |
-| biasstart | ff_cold | 1.45 | vr_final 0.056325; start_en_us 1.7043; start_dead_us 2.3476; start_us 2.3476; inj_eco 1.9698e-16; inj_nrm 1.9696e-16; det_eco 0.0039254; ok_share 0.86283; ok_us 26.055; vr_ramp 0.056325; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 8.8873e-07; idd_nrm 2.1889e-06; iu_eco 9.3062e-08; iu_nrm 4.4078e-07; idd_eco_ua 0.88873; idd_normal_ua 2.1889; iu_eco_na 93.062; iu_normal_na 440.78; injector_pct 2.1166e-07; vr_d 0.057701; vin_rise 1.2495; vin_fall 1.2123; vref_fall 0.48738; vref_rise 0.4908; okd_low 1.8418e-05; vin_rise_v 1.2495; vin_fall_v 1.2123; vin_hyst_mv 37.183 and 14 more |
-| biasstart | ff_cold | 1.95 | vr_final 0.059654; start_en_us 1.3125; start_dead_us 1.5948; start_us 1.5948; inj_eco 3.8504e-16; inj_nrm 3.8504e-16; det_eco 0.022327; ok_share 0.88582; ok_us 21.689; vr_ramp 0.059654; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.1142e-06; idd_nrm 2.6222e-06; iu_eco 1.0535e-07; iu_nrm 4.9853e-07; idd_eco_ua 1.1141; idd_normal_ua 2.6222; iu_eco_na 105.35; iu_normal_na 498.53; injector_pct 3.6548e-07; vr_d 0.057701; vin_rise 1.2496; vin_fall 1.2123; vref_fall 0.48738; vref_rise 0.4908; okd_low -3.1035e-05; vin_rise_v 1.2496; vin_fall_v 1.2123; vin_hyst_mv 37.301 and 14 more |
-| biasstart | ff_hot | 1.45 | vr_final 0.085534; start_en_us 1.5926; start_dead_us 2.214; start_us 2.214; inj_eco 7.6008e-13; inj_nrm 7.6007e-13; det_eco 0.0045361; ok_share 0.91711; ok_us 15.745; vr_ramp 0.085534; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 1.2038e-06; idd_nrm 3.1532e-06; iu_eco 1.3169e-07; iu_nrm 6.3851e-07; idd_eco_ua 1.2038; idd_normal_ua 3.1532; iu_eco_na 131.69; iu_normal_na 638.51; injector_pct 0.00057719; vr_d 0.086925; vin_rise 1.3205; vin_fall 1.284; vref_fall 0.4344; vref_rise 0.4382; okd_low -0.00011292; vin_rise_v 1.3205; vin_fall_v 1.284; vin_hyst_mv 36.47 and 14 more |
-| biasstart | ff_hot | 1.95 | vr_final 0.088925; start_en_us 1.3953; start_dead_us 1.6263; start_us 1.6263; inj_eco 9.9585e-13; inj_nrm 9.9583e-13; det_eco 0.015387; ok_share 0.92667; ok_us 13.928; vr_ramp 0.088925; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.4077e-06; idd_nrm 3.5525e-06; iu_eco 1.4324e-07; iu_nrm 6.8742e-07; idd_eco_ua 1.4077; idd_normal_ua 3.5525; iu_eco_na 143.24; iu_normal_na 687.42; injector_pct 0.00069525; vr_d 0.086925; vin_rise 1.3203; vin_fall 1.284; vref_fall 0.4344; vref_rise 0.4382; okd_low 6.1029e-05; vin_rise_v 1.3203; vin_fall_v 1.284; vin_hyst_mv 36.264 and 14 more |
-| biasstart | sf | 1.45 | vr_final 0.070028; start_en_us 1.7215; start_dead_us 2.6184; start_us 2.6184; inj_eco 6.3586e-14; inj_nrm 6.3585e-14; det_eco 0.0035279; ok_share 0.86064; ok_us 26.471; vr_ramp 0.070028; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 9.0508e-07; idd_nrm 2.3106e-06; iu_eco 9.7716e-08; iu_nrm 4.7145e-07; idd_eco_ua 0.90507; idd_normal_ua 2.3106; iu_eco_na 97.716; iu_normal_na 471.44; injector_pct 6.5073e-05; vr_d 0.07151; vin_rise 1.2469; vin_fall 1.1978; vref_fall 0.44032; vref_rise 0.44418; okd_low 4.3887e-05; vin_rise_v 1.2469; vin_fall_v 1.1978; vin_hyst_mv 49.086 and 14 more |
-| biasstart | sf | 1.95 | vr_final 0.073618; start_en_us 1.3526; start_dead_us 1.6824; start_us 1.6824; inj_eco 9.0767e-14; inj_nrm 9.0764e-14; det_eco 0.015468; ok_share 0.87944; ok_us 22.9; vr_ramp 0.073619; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.0925e-06; idd_nrm 2.6864e-06; iu_eco 1.0884e-07; iu_nrm 5.187e-07; idd_eco_ua 1.0925; idd_normal_ua 2.6864; iu_eco_na 108.84; iu_normal_na 518.7; injector_pct 8.3398e-05; vr_d 0.07151; vin_rise 1.2469; vin_fall 1.1978; vref_fall 0.44025; vref_rise 0.44418; okd_low -5.0655e-05; vin_rise_v 1.2469; vin_fall_v 1.1978; vin_hyst_mv 49.082 and 14 more |
-| biasstart | fs | 1.45 | vr_final 0.071652; start_en_us 1.8936; start_dead_us 2.5849; start_us 2.5849; inj_eco 7.5437e-15; inj_nrm 7.5437e-15; det_eco 0.0050773; ok_share 0.86764; ok_us 25.142; vr_ramp 0.071652; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 9.4039e-07; idd_nrm 2.4074e-06; iu_eco 1.0068e-07; iu_nrm 4.8449e-07; idd_eco_ua 0.94039; idd_normal_ua 2.4074; iu_eco_na 100.68; iu_normal_na 484.49; injector_pct 7.4925e-06; vr_d 0.073013; vin_rise 1.3479; vin_fall 1.3079; vref_fall 0.5013; vref_rise 0.5054; okd_low -7.9723e-05; vin_rise_v 1.3479; vin_fall_v 1.3079; vin_hyst_mv 40.001 and 14 more |
-| biasstart | fs | 1.95 | vr_final 0.07496; start_en_us 1.6744; start_dead_us 1.8313; start_us 1.8313; inj_eco 1.1549e-14; inj_nrm 1.1549e-14; det_eco 0.019748; ok_share 0.88562; ok_us 21.726; vr_ramp 0.07496; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.1317e-06; idd_nrm 2.7728e-06; iu_eco 1.1116e-07; iu_nrm 5.3129e-07; idd_eco_ua 1.1317; idd_normal_ua 2.7728; iu_eco_na 111.16; iu_normal_na 531.28; injector_pct 1.0389e-05; vr_d 0.073013; vin_rise 1.3477; vin_fall 1.3079; vref_fall 0.5013; vref_rise 0.5054; okd_low 5.4721e-05; vin_rise_v 1.3477; vin_fall_v 1.3079; vin_hyst_mv 39.852 and 14 more |
-| biasstart | ss_passive_low | 1.45 | vr_final 0.070362; start_en_us 1.6695; start_dead_us 2.6062; start_us 2.6062; inj_eco 1.2574e-14; inj_nrm 1.2574e-14; det_eco 0.0031626; ok_share 0.89298; ok_us 20.328; vr_ramp 0.070362; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 1.0958e-06; idd_nrm 2.7992e-06; iu_eco 1.1767e-07; iu_nrm 5.6364e-07; idd_eco_ua 1.0958; idd_normal_ua 2.7992; iu_eco_na 117.67; iu_normal_na 563.64; injector_pct 1.0686e-05; vr_d 0.071804; vin_rise 1.3199; vin_fall 1.2842; vref_fall 0.4977; vref_rise 0.5012; okd_low -6.8958e-05; vin_rise_v 1.3199; vin_fall_v 1.2842; vin_hyst_mv 35.644 and 14 more |
-| biasstart | ss_passive_low | 1.95 | vr_final 0.07386; start_en_us 1.3672; start_dead_us 1.6948; start_us 1.6948; inj_eco 1.6762e-14; inj_nrm 1.6762e-14; det_eco 0.012254; ok_share 0.90841; ok_us 17.397; vr_ramp 0.07386; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.3026e-06; idd_nrm 3.2261e-06; iu_eco 1.303e-07; iu_nrm 6.2332e-07; idd_eco_ua 1.3026; idd_normal_ua 3.2261; iu_eco_na 130.3; iu_normal_na 623.32; injector_pct 1.2865e-05; vr_d 0.071804; vin_rise 1.3199; vin_fall 1.2843; vref_fall 0.4977; vref_rise 0.5012; okd_low 5.5482e-05; vin_rise_v 1.3199; vin_fall_v 1.2843; vin_hyst_mv 35.659 and 14 more |
-| biasstart | ff_passive_high | 1.45 | vr_final 0.071319; start_en_us 1.849; start_dead_us 2.5307; start_us 2.5307; inj_eco 3.9911e-14; inj_nrm 3.9911e-14; det_eco 0.0055845; ok_share 0.83413; ok_us 31.507; vr_ramp 0.071319; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 7.9936e-07; idd_nrm 2.0437e-06; iu_eco 8.5911e-08; iu_nrm 4.144e-07; idd_eco_ua 0.79936; idd_normal_ua 2.0437; iu_eco_na 85.911; iu_normal_na 414.4; injector_pct 4.6456e-05; vr_d 0.072716; vin_rise 1.2624; vin_fall 1.2223; vref_fall 0.4449; vref_rise 0.4494; okd_low -6.1891e-05; vin_rise_v 1.2624; vin_fall_v 1.2223; vin_hyst_mv 40.099 and 14 more |
-| biasstart | ff_passive_high | 1.95 | vr_final 0.074713; start_en_us 1.6378; start_dead_us 1.863; start_us 1.863; inj_eco 6.9169e-14; inj_nrm 6.9165e-14; det_eco 0.025094; ok_share 0.85426; ok_us 27.684; vr_ramp 0.074713; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 9.7815e-07; idd_nrm 2.3752e-06; iu_eco 9.5353e-08; iu_nrm 4.5418e-07; idd_eco_ua 0.97815; idd_normal_ua 2.3752; iu_eco_na 95.353; iu_normal_na 454.18; injector_pct 7.254e-05; vr_d 0.072716; vin_rise 1.2625; vin_fall 1.2223; vref_fall 0.4449; vref_rise 0.4494; okd_low 5.0078e-05; vin_rise_v 1.2625; vin_fall_v 1.2223; vin_hyst_mv 40.217 and 14 more |
-| regulate | ss_cold | 1.45 | level 1.1989..1.2; top 1.1991..1.2001; bottom 1.1973..1.2; at1ma 1.1993; peak_eco 1.3191; peak_normal 1.2848; peak_normal_zero 1.298; error_mv -0.689; worst_mv 1.05; settled_swing_mv 1.99; release_eco_mv 119.08; release_normal_mv 84.813; release_normal_zero_mv 97.954; release_peak_mv 119.08 |
-| regulate | ss_cold | 1.95 | level 1.2001..1.2005; top 1.2002..1.2007; bottom 1.1997..1.2004; at1ma 1.2002; peak_eco 1.3136; peak_normal 1.306; peak_normal_zero 1.4747; error_mv 0.164; worst_mv 0.455; settled_swing_mv 0.94; release_eco_mv 113.62; release_normal_mv 106.03; release_normal_zero_mv 274.66; release_peak_mv 274.66 (misses release_peak) |
-| regulate | ss_hot | 1.45 | level 1.1991..1.2004; top 1.1993..1.2004; bottom 1.1977..1.2004; at1ma 1.1998; peak_eco 1.3352; peak_normal 1.3208; peak_normal_zero 1.3255; error_mv -0.212; worst_mv 0.883; settled_swing_mv 1.662; release_eco_mv 135.24; release_normal_mv 120.79; release_normal_zero_mv 125.48; release_peak_mv 135.24 |
-| regulate | ss_hot | 1.95 | level 1.2001..1.2019; top 1.2003..1.202; bottom 1.1995..1.2019; at1ma 1.2003; peak_eco 1.3396; peak_normal 1.3385; peak_normal_zero 1.3329; error_mv 0.304; worst_mv 1.933; settled_swing_mv 2.499; release_eco_mv 139.64; release_normal_mv 138.53; release_normal_zero_mv 132.92; release_peak_mv 139.64 |
-| regulate | ff_cold | 1.45 | level 1.1994..1.2002; top 1.1995..1.2002; bottom 1.1986..1.2002; at1ma 1.1997; peak_eco 1.3216; peak_normal 1.3098; peak_normal_zero 1.3173; error_mv -0.315; worst_mv 0.609; settled_swing_mv 0.936; release_eco_mv 121.58; release_normal_mv 109.79; release_normal_zero_mv 117.31; release_peak_mv 121.58 |
-| regulate | ff_cold | 1.95 | level 1.2003..1.2007; top 1.2006..1.2012; bottom 1.1999..1.2007; at1ma 1.2004; peak_eco 1.3088; peak_normal 1.2882; peak_normal_zero 1.3206; error_mv 0.37; worst_mv 0.683; settled_swing_mv 1.341; release_eco_mv 108.81; release_normal_mv 88.169; release_normal_zero_mv 120.64; release_peak_mv 120.64 |
-| regulate | ff_hot | 1.45 | level 1.1966..1.201; top 1.197..1.2029; bottom 1.1965..1.2008; at1ma 1.2004; peak_eco 1.3439; peak_normal 1.3253; peak_normal_zero 1.3501; error_mv 0.447; worst_mv 3.41; settled_swing_mv 2.55; release_eco_mv 143.91; release_normal_mv 125.27; release_normal_zero_mv 150.08; release_peak_mv 150.08 |
-| regulate | ff_hot | 1.95 | level 1.1972..1.2049; top 1.1976..1.2059; bottom 1.197..1.2049; at1ma 1.2008; peak_eco 1.332; peak_normal 1.3499; peak_normal_zero 1.3597; error_mv 0.814; worst_mv 4.918; settled_swing_mv 6.521; release_eco_mv 132.03; release_normal_mv 149.9; release_normal_zero_mv 159.72; release_peak_mv 159.72 |
-| regulate | sf | 1.45 | level 1.1993..1.2001; top 1.1995..1.2001; bottom 1.1982..1.2001; at1ma 1.1996; peak_eco 1.3417; peak_normal 1.3233; peak_normal_zero 1.3416; error_mv -0.365; worst_mv 0.652; settled_swing_mv 1.241; release_eco_mv 141.71; release_normal_mv 123.33; release_normal_zero_mv 141.58; release_peak_mv 141.71 |
-| regulate | sf | 1.95 | level 1.2001..1.2006; top 1.2004..1.201; bottom 1.1998..1.2006; at1ma 1.2002; peak_eco 1.3348; peak_normal 1.3413; peak_normal_zero 1.3328; error_mv 0.197; worst_mv 0.559; settled_swing_mv 1.18; release_eco_mv 134.76; release_normal_mv 141.32; release_normal_zero_mv 132.75; release_peak_mv 141.32 |
-| regulate | fs | 1.45 | level 1.1997..1.2008; top 1.1997..1.2011; bottom 1.1993..1.2007; at1ma 1.2003; peak_eco 1.3464; peak_normal 1.3094; peak_normal_zero 1.3244; error_mv 0.303; worst_mv 0.839; settled_swing_mv 0.866; release_eco_mv 146.44; release_normal_mv 109.36; release_normal_zero_mv 124.36; release_peak_mv 146.44 |
-| regulate | fs | 1.95 | level 1.2005..1.2011; top 1.2007..1.2031; bottom 1.1999..1.201; at1ma 1.2009; peak_eco 1.3412; peak_normal 1.3418; peak_normal_zero 1.3318; error_mv 0.856; worst_mv 1.131; settled_swing_mv 3.237; release_eco_mv 141.22; release_normal_mv 141.78; release_normal_zero_mv 131.79; release_peak_mv 141.78 |
-| regulate | ss_passive_low | 1.45 | level 1.199..1.2001; top 1.1991..1.2002; bottom 1.1977..1.2001; at1ma 1.1995; peak_eco 1.339; peak_normal 1.3163; peak_normal_zero 1.3459; error_mv -0.472; worst_mv 1.027; settled_swing_mv 1.382; release_eco_mv 138.98; release_normal_mv 116.35; release_normal_zero_mv 145.92; release_peak_mv 145.92 |
-| regulate | ss_passive_low | 1.95 | level 1.2002..1.2006; top 1.2005..1.2014; bottom 1.1998..1.2006; at1ma 1.2003; peak_eco 1.3369; peak_normal 1.2944; peak_normal_zero 1.3283; error_mv 0.305; worst_mv 0.597; settled_swing_mv 1.552; release_eco_mv 136.9; release_normal_mv 94.437; release_normal_zero_mv 128.29; release_peak_mv 136.9 |
-| regulate | ff_passive_high | 1.45 | level 1.1995..1.2004; top 1.1996..1.2004; bottom 1.1993..1.2004; at1ma 1.2; peak_eco 1.3331; peak_normal 1.308; peak_normal_zero 1.3141; error_mv -0.007; worst_mv 0.483; settled_swing_mv 0.423; release_eco_mv 133.12; release_normal_mv 108.01; release_normal_zero_mv 114.11; release_peak_mv 133.12 |
-| regulate | ff_passive_high | 1.95 | level 1.2002..1.2007; top 1.2004..1.2019; bottom 1.2..1.2006; at1ma 1.2005; peak_eco 1.3273; peak_normal 1.3428; peak_normal_zero 1.3263; error_mv 0.465; worst_mv 0.72; settled_swing_mv 1.912; release_eco_mv 127.28; release_normal_mv 142.75; release_normal_zero_mv 126.33; release_peak_mv 142.75 |
-| ctrl_count | ss_cold | 1.45 | t_run 1.5028e-05; t_boost 0.00013503; t_ready 0.00025503; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
-| ctrl_count | ss_cold | 1.95 | t_run 1.5015e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
-| ctrl_count | ss_hot | 1.45 | t_run 1.5027e-05; t_boost 0.00013503; t_ready 0.00025503; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
-| ctrl_count | ss_hot | 1.95 | t_run 1.5017e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
-| ctrl_count | ff_cold | 1.45 | t_run 1.5023e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
-| ctrl_count | ff_cold | 1.95 | t_run 1.5013e-05; t_boost 0.00013501; t_ready 0.00025501; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
-| ctrl_count | ff_hot | 1.45 | t_run 1.5021e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
-| ctrl_count | ff_hot | 1.95 | t_run 1.5015e-05; t_boost 0.00013501; t_ready 0.00025501; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
-| ctrl_count | sf | 1.45 | t_run 1.5026e-05; t_boost 0.00013503; t_ready 0.00025503; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
-| ctrl_count | sf | 1.95 | t_run 1.5015e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
-| ctrl_count | fs | 1.45 | t_run 1.5023e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
-| ctrl_count | fs | 1.95 | t_run 1.5015e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
-| ctrl_count | ss_passive_low | 1.45 | t_run 1.5028e-05; t_boost 0.00013503; t_ready 0.00025503; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
-| ctrl_count | ss_passive_low | 1.95 | t_run 1.5016e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
-| ctrl_count | ff_passive_high | 1.45 | t_run 1.5022e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
-| ctrl_count | ff_passive_high | 1.95 | t_run 1.5014e-05; t_boost 0.00013501; t_ready 0.00025501; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
-| overload | ss_cold | 1.45 | floor 0.034766..0.234; vfinal 1.1993..1.1995; peak 1.4351..1.447; level 0.7878..1.1995; normal_floor_v 0.034766; normal_final_v 1.1993; normal_overshoot_mv 235.81; normal_recovery_us 40; eco_floor_v 0.234; eco_final_v 1.1995; eco_overshoot_mv 247.5; eco_recovery_us 100; recovery_us 100 |
-| overload | ss_cold | 1.95 | floor 0.051815..0.25974; vfinal 1.2002..1.2002; peak 1.938..1.9456; level 0.94295..1.2003; normal_floor_v 0.051815; normal_final_v 1.2002; normal_overshoot_mv 737.81; normal_recovery_us 20; eco_floor_v 0.25974; eco_final_v 1.2003; eco_overshoot_mv 745.36; eco_recovery_us 80; recovery_us 80 |
-| overload | ss_hot | 1.45 | floor 0.020767..0.17982; vfinal 1.1998..1.1998; peak 1.433..1.4468; level 0.76853..1.1998; normal_floor_v 0.020767; normal_final_v 1.1998; normal_overshoot_mv 233.23; normal_recovery_us 30; eco_floor_v 0.17982; eco_final_v 1.1998; eco_overshoot_mv 246.99; eco_recovery_us 70; recovery_us 70 |
-| overload | ss_hot | 1.95 | floor 0.027201..0.20971; vfinal 1.2002..1.2003; peak 1.9364..1.9463; level 1.0294..1.2003; normal_floor_v 0.027201; normal_final_v 1.2003; normal_overshoot_mv 736.09; normal_recovery_us 20; eco_floor_v 0.20971; eco_final_v 1.2002; eco_overshoot_mv 746.09; eco_recovery_us 60; recovery_us 60 |
-| overload | ff_cold | 1.45 | floor 0.06274..0.37288; vfinal 1.1997..1.1999; peak 1.4366..1.446; level 1.0584..1.1999; normal_floor_v 0.06274; normal_final_v 1.1997; normal_overshoot_mv 236.96; normal_recovery_us 20; eco_floor_v 0.37288; eco_final_v 1.1999; eco_overshoot_mv 246.06; eco_recovery_us 60; recovery_us 60 |
-| overload | ff_cold | 1.95 | floor 0.080845..0.40276; vfinal 1.2004..1.2005; peak 1.8837..1.922; level 1.1086..1.2005; normal_floor_v 0.080844; normal_final_v 1.2004; normal_overshoot_mv 721.66; normal_recovery_us 10; eco_floor_v 0.40276; eco_final_v 1.2005; eco_overshoot_mv 683.18; eco_recovery_us 40; recovery_us 40 |
-| overload | ff_hot | 1.45 | floor 0.036519..0.29006; vfinal 1.1967..1.2004; peak 1.4342..1.4462; level 1.0168..1.2005; normal_floor_v 0.036519; normal_final_v 1.2005; normal_overshoot_mv 233.79; normal_recovery_us 20; eco_floor_v 0.29006; eco_final_v 1.1967; eco_overshoot_mv 249.52; eco_recovery_us 40; recovery_us 40 |
-| overload | ff_hot | 1.95 | floor 0.045609..0.31663; vfinal 1.1973..1.2008; peak 1.9294..1.9422; level 1.1074..1.2042; normal_floor_v 0.045609; normal_final_v 1.2008; normal_overshoot_mv 728.59; normal_recovery_us 10; eco_floor_v 0.31663; eco_final_v 1.1973; eco_overshoot_mv 744.9; eco_recovery_us 30; recovery_us 30 |
-| overload | sf | 1.45 | floor 0.03311..0.26037; vfinal 1.1996..1.1998; peak 1.4342..1.4465; level 0.72602..1.1998; normal_floor_v 0.03311; normal_final_v 1.1996; normal_overshoot_mv 234.52; normal_recovery_us 30; eco_floor_v 0.26037; eco_final_v 1.1998; eco_overshoot_mv 246.71; eco_recovery_us 70; recovery_us 70 |
-| overload | sf | 1.95 | floor 0.048766..0.3152; vfinal 1.2002..1.2003; peak 1.9369..1.9446; level 1.0297..1.2003; normal_floor_v 0.048766; normal_final_v 1.2002; normal_overshoot_mv 736.7; normal_recovery_us 20; eco_floor_v 0.3152; eco_final_v 1.2003; eco_overshoot_mv 744.32; eco_recovery_us 50; recovery_us 50 |
-| overload | fs | 1.45 | floor 0.036005..0.23635; vfinal 1.2002..1.2003; peak 1.4352..1.4467; level 0.95535..1.2003; normal_floor_v 0.036006; normal_final_v 1.2003; normal_overshoot_mv 234.87; normal_recovery_us 20; eco_floor_v 0.23635; eco_final_v 1.2002; eco_overshoot_mv 246.5; eco_recovery_us 60; recovery_us 60 |
-| overload | fs | 1.95 | floor 0.042745..0.25818; vfinal 1.2006..1.2009; peak 1.9367..1.9454; level 1.0872..1.2009; normal_floor_v 0.042745; normal_final_v 1.2009; normal_overshoot_mv 735.86; normal_recovery_us 20; eco_floor_v 0.25818; eco_final_v 1.2006; eco_overshoot_mv 744.8; eco_recovery_us 40; recovery_us 40 |
-| overload | ss_passive_low | 1.45 | floor 0.026101..0.20248; vfinal 1.1995..1.1998; peak 1.434..1.4471; level 0.84497..1.1998; normal_floor_v 0.026101; normal_final_v 1.1995; normal_overshoot_mv 234.45; normal_recovery_us 20; eco_floor_v 0.20248; eco_final_v 1.1998; eco_overshoot_mv 247.28; eco_recovery_us 40; recovery_us 40 |
-| overload | ss_passive_low | 1.95 | floor 0.035143..0.22365; vfinal 1.2003..1.2004; peak 1.9313..1.9458; level 1.0503..1.2004; normal_floor_v 0.035143; normal_final_v 1.2003; normal_overshoot_mv 731.03; normal_recovery_us 10; eco_floor_v 0.22365; eco_final_v 1.2004; eco_overshoot_mv 745.42; eco_recovery_us 30; recovery_us 30 |
-| overload | ff_passive_high | 1.45 | floor 0.057257..0.35828; vfinal 1.2..1.2; peak 1.4357..1.4459; level 0.99916..1.2; normal_floor_v 0.057257; normal_final_v 1.2; normal_overshoot_mv 235.68; normal_recovery_us 30; eco_floor_v 0.35828; eco_final_v 1.2; eco_overshoot_mv 245.89; eco_recovery_us 80; recovery_us 80 |
-| overload | ff_passive_high | 1.95 | floor 0.07457..0.39137; vfinal 1.2003..1.2005; peak 1.936..1.9426; level 1.0357..1.2005; normal_floor_v 0.07457; normal_final_v 1.2005; normal_overshoot_mv 735.56; normal_recovery_us 20; eco_floor_v 0.39137; eco_final_v 1.2004; eco_overshoot_mv 742.3; eco_recovery_us 60; recovery_us 60 |
+| Bench | Corner | Conditions | Netlist | Commit | Figures |
+|---|---|---|---|---|---|
+| ea_dc | ss_cold | vdd=1.45 | schematic | aa090a8 | ea_x_low_a 0.099488; ea_x_high_a 1.3048; vcross 0.00016975..0.00016975; offset 8.0461e-05..8.0461e-05; gain -1299.9..-1299.9; ea_offset_mv_a 0.080461; ea_gain_db_a 62.278; ea_gain_fb_to_x_a -1299.9; ea_x_gain_lo_a 0.24328; ea_x_gain_hi_a 1.0275; ea_p1_level_a 1.45; ea_supply_ua_a 1.0505; ea_tail_vsd_a 0.28718; ea_mgate_a 0.56115; ea_cmp_a 0.18277; ea_cas_x_a 0.18205; ea_pcas_x_vsd_a 0.44487; ea_pcas_d_vsd_a 0.44282; ea_fold_a_a 0.18058; ea_fold_b_a 0.1813; ea_cmp_kohm_a 89.047; ea_x_per_cmp_current_gohm_a -0.62441; ea_x_low_b 0.099488; ea_x_high_b 1.3048; ea_offset_mv_b 0.080462; ea_gain_db_b 62.278; ea_gain_fb_to_x_b -1299.8; ea_x_gain_lo_b 0.24328; ea_x_gain_hi_b 1.0275; ea_p1_level_b 0 and 11 more |
+| ea_dc | ss_cold | vdd=1.95 | schematic | aa090a8 | ea_x_low_a 0.099667; ea_x_high_a 1.807; vcross 0.00041546..0.00041546; offset 0.00038841; gain -1310.2..-1310.2; ea_offset_mv_a 0.38841; ea_gain_db_a 62.347; ea_gain_fb_to_x_a -1310.2; ea_x_gain_lo_a 0.24348; ea_x_gain_hi_a 1.5143; ea_p1_level_a 1.95; ea_supply_ua_a 1.0616; ea_tail_vsd_a 0.78654; ea_mgate_a 1.0607; ea_cmp_a 0.18536; ea_cas_x_a 0.18188; ea_pcas_x_vsd_a 0.47706; ea_pcas_d_vsd_a 0.46668; ea_fold_a_a 0.18108; ea_fold_b_a 0.18455; ea_cmp_kohm_a 88.84; ea_x_per_cmp_current_gohm_a -0.6238; ea_x_low_b 0.099667; ea_x_high_b 1.807; ea_offset_mv_b 0.38841; ea_gain_db_b 62.347; ea_gain_fb_to_x_b -1310.2; ea_x_gain_lo_b 0.24348; ea_x_gain_hi_b 1.5143; ea_p1_level_b 0 and 11 more |
+| ea_dc | ss_hot | vdd=1.45 | schematic | aa090a8 | ea_x_low_a 0.12766; ea_x_high_a 1.267; vcross 0.00053166; offset 0.00052242..0.00052242; gain -399.04..-399.04; ea_offset_mv_a 0.52242; ea_gain_db_a 52.02; ea_gain_fb_to_x_a -399.04; ea_x_gain_lo_a 0.26497; ea_x_gain_hi_a 1.0067; ea_p1_level_a 1.45; ea_supply_ua_a 1.0514; ea_tail_vsd_a 0.5421; ea_mgate_a 0.75797; ea_cmp_a 0.1848; ea_cas_x_a 0.18287; ea_pcas_x_vsd_a 0.49054; ea_pcas_d_vsd_a 0.48384; ea_fold_a_a 0.18094; ea_fold_b_a 0.18286; ea_cmp_kohm_a 120.42; ea_x_per_cmp_current_gohm_a -0.2255; ea_x_low_b 0.12766; ea_x_high_b 1.267; ea_offset_mv_b 0.52242; ea_gain_db_b 52.02; ea_gain_fb_to_x_b -399.04; ea_x_gain_lo_b 0.26497; ea_x_gain_hi_b 1.0067; ea_p1_level_b 0 and 11 more |
+| ea_dc | ss_hot | vdd=1.95 | schematic | aa090a8 | ea_x_low_a 0.12826; ea_x_high_a 1.7685; vcross 0.0013504; offset 0.0013249; gain -407.13..-407.13; ea_offset_mv_a 1.3249; ea_gain_db_a 52.195; ea_gain_fb_to_x_a -407.13; ea_x_gain_lo_a 0.26505; ea_x_gain_hi_a 1.4252; ea_p1_level_a 1.95; ea_supply_ua_a 1.0608; ea_tail_vsd_a 1.0413; ea_mgate_a 1.2569; ea_cmp_a 0.18718; ea_cas_x_a 0.1826; ea_pcas_x_vsd_a 0.51641; ea_pcas_d_vsd_a 0.50147; ea_fold_a_a 0.18144; ea_fold_b_a 0.18602; ea_cmp_kohm_a 120.56; ea_x_per_cmp_current_gohm_a -0.22902; ea_x_low_b 0.12826; ea_x_high_b 1.7685; ea_offset_mv_b 1.3249; ea_gain_db_b 52.195; ea_gain_fb_to_x_b -407.13; ea_x_gain_lo_b 0.26505; ea_x_gain_hi_b 1.4252; ea_p1_level_b 0 and 11 more |
+| ea_dc | ff_cold | vdd=1.45 | schematic | aa090a8 | ea_x_low_a 0.081506; ea_x_high_a 1.3206; vcross 0.00029298; offset 0.00021359; gain -1388.4..-1388.4; ea_offset_mv_a 0.21359; ea_gain_db_a 62.85; ea_gain_fb_to_x_a -1388.4; ea_x_gain_lo_a 0.22662; ea_x_gain_hi_a 1.0587; ea_p1_level_a 1.45; ea_supply_ua_a 1.013; ea_tail_vsd_a 0.45459; ea_mgate_a 0.76052; ea_cmp_a 0.17501; ea_cas_x_a 0.17311; ea_pcas_x_vsd_a 0.36599; ea_pcas_d_vsd_a 0.36031; ea_fold_a_a 0.17232; ea_fold_b_a 0.17422; ea_cmp_kohm_a 94.576; ea_x_per_cmp_current_gohm_a -0.66979; ea_x_low_b 0.081506; ea_x_high_b 1.3206; ea_offset_mv_b 0.21359; ea_gain_db_b 62.85; ea_gain_fb_to_x_b -1388.4; ea_x_gain_lo_b 0.22662; ea_x_gain_hi_b 1.0587; ea_p1_level_b 0 and 11 more |
+| ea_dc | ff_cold | vdd=1.95 | schematic | aa090a8 | ea_x_low_a 0.081814; ea_x_high_a 1.8214; vcross 0.00046645; offset 0.00046178; gain -1571.4; ea_offset_mv_a 0.46178; ea_gain_db_a 63.926; ea_gain_fb_to_x_a -1571.4; ea_x_gain_lo_a 0.22938; ea_x_gain_hi_a 1.5431; ea_p1_level_a 1.95; ea_supply_ua_a 1.0234; ea_tail_vsd_a 0.95409; ea_mgate_a 1.2599; ea_cmp_a 0.17747; ea_cas_x_a 0.17293; ea_pcas_x_vsd_a 0.39254; ea_pcas_d_vsd_a 0.37889; ea_fold_a_a 0.1724; ea_fold_b_a 0.17695; ea_cmp_kohm_a 94.4; ea_x_per_cmp_current_gohm_a -0.75321; ea_x_low_b 0.081814; ea_x_high_b 1.8214; ea_offset_mv_b 0.46178; ea_gain_db_b 63.926; ea_gain_fb_to_x_b -1571.4; ea_x_gain_lo_b 0.22938; ea_x_gain_hi_b 1.5431; ea_p1_level_b 0 and 11 more |
+| ea_dc | ff_hot | vdd=1.45 | schematic | aa090a8 | ea_x_low_a 0.10727; ea_x_high_a 1.2818; vcross -0.0012879; offset -0.0013267; gain -540.98..-540.98; ea_offset_mv_a -1.3267; ea_gain_db_a 54.664; ea_gain_fb_to_x_a -540.98; ea_x_gain_lo_a 0.2522; ea_x_gain_hi_a 1.0463; ea_p1_level_a 1.45; ea_supply_ua_a 1.025; ea_tail_vsd_a 0.71225; ea_mgate_a 0.96086; ea_cmp_a 0.17796; ea_cas_x_a 0.1753; ea_pcas_x_vsd_a 0.3964; ea_pcas_d_vsd_a 0.38065; ea_fold_a_a 0.17427; ea_fold_b_a 0.17691; ea_cmp_kohm_a 128.46; ea_x_per_cmp_current_gohm_a -0.30757; ea_x_low_b 0.10727; ea_x_high_b 1.2818; ea_offset_mv_b -1.3267; ea_gain_db_b 54.664; ea_gain_fb_to_x_b -540.98; ea_x_gain_lo_b 0.2522; ea_x_gain_hi_b 1.0463; ea_p1_level_b 0 and 11 more |
+| ea_dc | ff_hot | vdd=1.95 | schematic | aa090a8 | ea_x_low_a 0.10784; ea_x_high_a 1.7822; vcross -0.00070478; offset -0.00074164; gain -570.9..-570.9; ea_offset_mv_a -0.74164; ea_gain_db_a 55.131; ea_gain_fb_to_x_a -570.9; ea_x_gain_lo_a 0.25372; ea_x_gain_hi_a 1.5076; ea_p1_level_a 1.95; ea_supply_ua_a 1.0348; ea_tail_vsd_a 1.2116; ea_mgate_a 1.4602; ea_cmp_a 0.18031; ea_cas_x_a 0.17505; ea_pcas_x_vsd_a 0.41831; ea_pcas_d_vsd_a 0.39305; ea_fold_a_a 0.17433; ea_fold_b_a 0.17958; ea_cmp_kohm_a 128.58; ea_x_per_cmp_current_gohm_a -0.32337; ea_x_low_b 0.10784; ea_x_high_b 1.7822; ea_offset_mv_b -0.74164; ea_gain_db_b 55.131; ea_gain_fb_to_x_b -570.9; ea_x_gain_lo_b 0.25372; ea_x_gain_hi_b 1.5076; ea_p1_level_b 0 and 11 more |
+| ea_dc | sf | vdd=1.45 | schematic | aa090a8 | ea_x_low_a 0.10049; ea_x_high_a 1.3046; vcross 0.00027147; offset 0.00022012; gain -771.67..-771.67; ea_offset_mv_a 0.22012; ea_gain_db_a 57.749; ea_gain_fb_to_x_a -771.67; ea_x_gain_lo_a 0.24366; ea_x_gain_hi_a 1.0525; ea_p1_level_a 1.45; ea_supply_ua_a 1.0099; ea_tail_vsd_a 0.37344; ea_mgate_a 0.63992; ea_cmp_a 0.17278; ea_cas_x_a 0.17157; ea_pcas_x_vsd_a 0.42873; ea_pcas_d_vsd_a 0.42517; ea_fold_a_a 0.17063; ea_fold_b_a 0.17184; ea_cmp_kohm_a 112.77; ea_x_per_cmp_current_gohm_a -0.40041; ea_x_low_b 0.10049; ea_x_high_b 1.3046; ea_offset_mv_b 0.22012; ea_gain_db_b 57.749; ea_gain_fb_to_x_b -771.67; ea_x_gain_lo_b 0.24366; ea_x_gain_hi_b 1.0525; ea_p1_level_b 0 and 11 more |
+| ea_dc | sf | vdd=1.95 | schematic | aa090a8 | ea_x_low_a 0.10095; ea_x_high_a 1.8065; vcross 0.00075178..0.00075178; offset 0.00069287; gain -790.72..-790.71; ea_offset_mv_a 0.69287; ea_gain_db_a 57.96; ea_gain_fb_to_x_a -790.72; ea_x_gain_lo_a 0.24442; ea_x_gain_hi_a 1.5481; ea_p1_level_a 1.95; ea_supply_ua_a 1.0193; ea_tail_vsd_a 0.87279; ea_mgate_a 1.1394; ea_cmp_a 0.17529; ea_cas_x_a 0.17137; ea_pcas_x_vsd_a 0.4557; ea_pcas_d_vsd_a 0.44388; ea_fold_a_a 0.1707; ea_fold_b_a 0.17462; ea_cmp_kohm_a 112.79; ea_x_per_cmp_current_gohm_a -0.4079; ea_x_low_b 0.10095; ea_x_high_b 1.8065; ea_offset_mv_b 0.69287; ea_gain_db_b 57.96; ea_gain_fb_to_x_b -790.72; ea_x_gain_lo_b 0.24442; ea_x_gain_hi_b 1.5481; ea_p1_level_b 0 and 11 more |
+| ea_dc | fs | vdd=1.45 | schematic | aa090a8 | ea_x_low_a 0.10978; ea_x_high_a 1.2776; vcross 0.00053782; offset 0.00052066; gain -728.77..-728.77; ea_offset_mv_a 0.52066; ea_gain_db_a 57.252; ea_gain_fb_to_x_a -728.77; ea_x_gain_lo_a 0.25206; ea_x_gain_hi_a 1.0211; ea_p1_level_a 1.45; ea_supply_ua_a 1.0686; ea_tail_vsd_a 0.65605; ea_mgate_a 0.89406; ea_cmp_a 0.18404; ea_cas_x_a 0.1814; ea_pcas_x_vsd_a 0.42911; ea_pcas_d_vsd_a 0.41787; ea_fold_a_a 0.1797; ea_fold_b_a 0.18233; ea_cmp_kohm_a 104.95; ea_x_per_cmp_current_gohm_a -0.38893; ea_x_low_b 0.10978; ea_x_high_b 1.2776; ea_offset_mv_b 0.52066; ea_gain_db_b 57.252; ea_gain_fb_to_x_b -728.77; ea_x_gain_lo_b 0.25206; ea_x_gain_hi_b 1.0211; ea_p1_level_b 0 and 11 more |
+| ea_dc | fs | vdd=1.95 | schematic | aa090a8 | ea_x_low_a 0.11007; ea_x_high_a 1.7782; vcross 0.0009646; offset 0.00095718; gain -775.03..-775.03; ea_offset_mv_a 0.95718; ea_gain_db_a 57.786; ea_gain_fb_to_x_a -775.03; ea_x_gain_lo_a 0.25311; ea_x_gain_hi_a 1.5133; ea_p1_level_a 1.95; ea_supply_ua_a 1.0783; ea_tail_vsd_a 1.1555; ea_mgate_a 1.3932; ea_cmp_a 0.18637; ea_cas_x_a 0.18118; ea_pcas_x_vsd_a 0.45433; ea_pcas_d_vsd_a 0.43418; ea_fold_a_a 0.18024; ea_fold_b_a 0.18543; ea_cmp_kohm_a 104.95; ea_x_per_cmp_current_gohm_a -0.41158; ea_x_low_b 0.11007; ea_x_high_b 1.7782; ea_offset_mv_b 0.95718; ea_gain_db_b 57.786; ea_gain_fb_to_x_b -775.03; ea_x_gain_lo_b 0.25311; ea_x_gain_hi_b 1.5133; ea_p1_level_b 0 and 11 more |
+| ea_dc | ss_passive_low | vdd=1.45 | schematic | aa090a8 | ea_x_low_a 0.10028; ea_x_high_a 1.296; vcross 0.00031716; offset 0.00028787; gain -774.88..-774.88; ea_offset_mv_a 0.28787; ea_gain_db_a 57.785; ea_gain_fb_to_x_a -774.88; ea_x_gain_lo_a 0.24409; ea_x_gain_hi_a 1.0637; ea_p1_level_a 1.45; ea_supply_ua_a 1.0834; ea_tail_vsd_a 0.42776; ea_mgate_a 0.68839; ea_cmp_a 0.18073; ea_cas_x_a 0.17923; ea_pcas_x_vsd_a 0.34891; ea_pcas_d_vsd_a 0.34479; ea_fold_a_a 0.17744; ea_fold_b_a 0.17893; ea_cmp_kohm_a 102.71; ea_x_per_cmp_current_gohm_a -0.40491; ea_x_low_b 0.10028; ea_x_high_b 1.296; ea_offset_mv_b 0.28787; ea_gain_db_b 57.785; ea_gain_fb_to_x_b -774.88; ea_x_gain_lo_b 0.24409; ea_x_gain_hi_b 1.0637; ea_p1_level_b 0 and 11 more |
+| ea_dc | ss_passive_low | vdd=1.95 | schematic | aa090a8 | ea_x_low_a 0.10039; ea_x_high_a 1.7978; vcross 0.00077529..0.00077529; offset 0.00071435; gain -896.11..-896.11; ea_offset_mv_a 0.71435; ea_gain_db_a 59.047; ea_gain_fb_to_x_a -896.11; ea_x_gain_lo_a 0.24774; ea_x_gain_hi_a 1.5531; ea_p1_level_a 1.95; ea_supply_ua_a 1.093; ea_tail_vsd_a 0.92715; ea_mgate_a 1.1881; ea_cmp_a 0.18318; ea_cas_x_a 0.17902; ea_pcas_x_vsd_a 0.37145; ea_pcas_d_vsd_a 0.35959; ea_fold_a_a 0.17798; ea_fold_b_a 0.18214; ea_cmp_kohm_a 102.72; ea_x_per_cmp_current_gohm_a -0.46568; ea_x_low_b 0.10039; ea_x_high_b 1.7978; ea_offset_mv_b 0.71435; ea_gain_db_b 59.047; ea_gain_fb_to_x_b -896.11; ea_x_gain_lo_b 0.24774; ea_x_gain_hi_b 1.5531; ea_p1_level_b 0 and 11 more |
+| ea_dc | ff_passive_high | vdd=1.45 | schematic | aa090a8 | ea_x_low_a 0.11025; ea_x_high_a 1.2877; vcross 0.00052532..0.00052532; offset 0.0005161..0.0005161; gain -571.99..-571.99; ea_offset_mv_a 0.5161; ea_gain_db_a 55.148; ea_gain_fb_to_x_a -571.99; ea_x_gain_lo_a 0.24676; ea_x_gain_hi_a 1.0382; ea_p1_level_a 1.45; ea_supply_ua_a 1.0022; ea_tail_vsd_a 0.59635; ea_mgate_a 0.84256; ea_cmp_a 0.17588; ea_cas_x_a 0.17352; ea_pcas_x_vsd_a 0.51054; ea_pcas_d_vsd_a 0.49776; ea_fold_a_a 0.17261; ea_fold_b_a 0.17497; ea_cmp_kohm_a 113.53; ea_x_per_cmp_current_gohm_a -0.30302; ea_x_low_b 0.11025; ea_x_high_b 1.2877; ea_offset_mv_b 0.5161; ea_gain_db_b 55.148; ea_gain_fb_to_x_b -571.99; ea_x_gain_lo_b 0.24676; ea_x_gain_hi_b 1.0382; ea_p1_level_b 0 and 11 more |
+| ea_dc | ff_passive_high | vdd=1.95 | schematic | aa090a8 | ea_x_low_a 0.11095; ea_x_high_a 1.7882; vcross 0.0011556; offset 0.0011159; gain -575.19..-575.19; ea_offset_mv_a 1.1159; ea_gain_db_a 55.196; ea_gain_fb_to_x_a -575.19; ea_x_gain_lo_a 0.24694; ea_x_gain_hi_a 1.4831; ea_p1_level_a 1.95; ea_supply_ua_a 1.0117; ea_tail_vsd_a 1.0957; ea_mgate_a 1.3415; ea_cmp_a 0.17825; ea_cas_x_a 0.17329; ea_pcas_x_vsd_a 0.54004; ea_pcas_d_vsd_a 0.51648; ea_fold_a_a 0.17267; ea_fold_b_a 0.17763; ea_cmp_kohm_a 113.58; ea_x_per_cmp_current_gohm_a -0.30341; ea_x_low_b 0.11095; ea_x_high_b 1.7882; ea_offset_mv_b 1.1159; ea_gain_db_b 55.196; ea_gain_fb_to_x_b -575.19; ea_x_gain_lo_b 0.24694; ea_x_gain_hi_b 1.4831; ea_p1_level_b 0 and 11 more |
+| clk_tran | ss_cold | vdd=1.45 | schematic | aa090a8 | t_p1_fall 2.202e-05; t_p2_rise 2.2028e-05; t_p2b_fall 2.2026e-05; t_p1b_rise 2.2019e-05; t_p2_fall 2.7021e-05; t_p1_rise 2.7028e-05; t_p1b_fall 2.7027e-05; t_p2b_rise 2.702e-05; clk_nonoverlap_rise_ns 7.58; clk_nonoverlap_fall_ns 7.24; clk_ch2_overlap_rise_ns 7.05; clk_ch2_overlap_fall_ns 6.98; t_clk_rise 2.2005e-05; clk_delay_ns 14.93; p1_f1 2.202e-05; p1_f0 2.2019e-05; p2_r0 2.2027e-05; p2_r1 2.2028e-05; p1b_r0 2.2019e-05; p1b_r1 2.202e-05; p2b_f1 2.2027e-05; p2b_f0 2.2026e-05; clk_p1_fall_ns 0.74; clk_p2_rise_ns 1.13; clk_p1b_rise_ns 1.69; clk_p2b_fall_ns 1.02; iavg 1.9498e-08; ioff 2.4835e-11; clk_supply_na 19.498; clk_supply_en_low_na 0.024835 and 2 more |
+| clk_tran | ss_cold | vdd=1.95 | schematic | aa090a8 | t_p1_fall 2.2012e-05; t_p2_rise 2.2015e-05; t_p2b_fall 2.2014e-05; t_p1b_rise 2.2012e-05; t_p2_fall 2.7013e-05; t_p1_rise 2.7015e-05; t_p1b_fall 2.7015e-05; t_p2b_rise 2.7013e-05; clk_nonoverlap_rise_ns 2.86; clk_nonoverlap_fall_ns 2.54; clk_ch2_overlap_rise_ns 2.46; clk_ch2_overlap_fall_ns 2.5; t_clk_rise 2.2005e-05; clk_delay_ns 6.66; p1_f1 2.2012e-05; p1_f0 2.2011e-05; p2_r0 2.2014e-05; p2_r1 2.2015e-05; p1b_r0 2.2011e-05; p1b_r1 2.2012e-05; p2b_f1 2.2014e-05; p2b_f0 2.2014e-05; clk_p1_fall_ns 0.75; clk_p2_rise_ns 0.74; clk_p1b_rise_ns 0.87; clk_p2b_fall_ns 0.78; iavg 3.2835e-08; ioff 4.4556e-11; clk_supply_na 32.835; clk_supply_en_low_na 0.044556 and 2 more |
+| clk_tran | ss_hot | vdd=1.45 | schematic | aa090a8 | t_p1_fall 2.202e-05; t_p2_rise 2.2027e-05; t_p2b_fall 2.2026e-05; t_p1b_rise 2.2019e-05; t_p2_fall 2.702e-05; t_p1_rise 2.7027e-05; t_p1b_fall 2.7026e-05; t_p2b_rise 2.7019e-05; clk_nonoverlap_rise_ns 7.26; clk_nonoverlap_fall_ns 7.04; clk_ch2_overlap_rise_ns 6.92; clk_ch2_overlap_fall_ns 6.89; t_clk_rise 2.2005e-05; clk_delay_ns 14.55; p1_f1 2.202e-05; p1_f0 2.2019e-05; p2_r0 2.2026e-05; p2_r1 2.2027e-05; p1b_r0 2.2018e-05; p1b_r1 2.202e-05; p2b_f1 2.2027e-05; p2b_f0 2.2025e-05; clk_p1_fall_ns 0.79; clk_p2_rise_ns 1.05; clk_p1b_rise_ns 1.49; clk_p2b_fall_ns 1.06; iavg 2.0908e-08; ioff 4.2453e-11; clk_supply_na 20.908; clk_supply_en_low_na 0.042453 and 2 more |
+| clk_tran | ss_hot | vdd=1.95 | schematic | aa090a8 | t_p1_fall 2.2013e-05; t_p2_rise 2.2017e-05; t_p2b_fall 2.2017e-05; t_p1b_rise 2.2013e-05; t_p2_fall 2.7013e-05; t_p1_rise 2.7017e-05; t_p1b_fall 2.7017e-05; t_p2b_rise 2.7013e-05; clk_nonoverlap_rise_ns 3.68; clk_nonoverlap_fall_ns 3.44; clk_ch2_overlap_rise_ns 3.46; clk_ch2_overlap_fall_ns 3.46; t_clk_rise 2.2005e-05; clk_delay_ns 8.47; p1_f1 2.2014e-05; p1_f0 2.2013e-05; p2_r0 2.2017e-05; p2_r1 2.2018e-05; p1b_r0 2.2013e-05; p1b_r1 2.2014e-05; p2b_f1 2.2017e-05; p2b_f0 2.2016e-05; clk_p1_fall_ns 0.59; clk_p2_rise_ns 0.79; clk_p1b_rise_ns 1.05; clk_p2b_fall_ns 0.83; iavg 3.5212e-08; ioff 6.3914e-11; clk_supply_na 35.212; clk_supply_en_low_na 0.063914 and 2 more |
+| clk_tran | ff_cold | vdd=1.45 | schematic | aa090a8 | t_p1_fall 2.2017e-05; t_p2_rise 2.2022e-05; t_p2b_fall 2.2022e-05; t_p1b_rise 2.2017e-05; t_p2_fall 2.7018e-05; t_p1_rise 2.7023e-05; t_p1b_fall 2.7023e-05; t_p2b_rise 2.7018e-05; clk_nonoverlap_rise_ns 5.71; clk_nonoverlap_fall_ns 5.39; clk_ch2_overlap_rise_ns 5.26; clk_ch2_overlap_fall_ns 5.15; t_clk_rise 2.2005e-05; clk_delay_ns 11.78; p1_f1 2.2017e-05; p1_f0 2.2016e-05; p2_r0 2.2022e-05; p2_r1 2.2023e-05; p1b_r0 2.2016e-05; p1b_r1 2.2017e-05; p2b_f1 2.2022e-05; p2b_f0 2.2021e-05; clk_p1_fall_ns 0.79; clk_p2_rise_ns 1.04; clk_p1b_rise_ns 1.3; clk_p2b_fall_ns 0.86; iavg 2.0796e-08; ioff 2.494e-11; clk_supply_na 20.796; clk_supply_en_low_na 0.02494 and 2 more |
+| clk_tran | ff_cold | vdd=1.95 | schematic | aa090a8 | t_p1_fall 2.2011e-05; t_p2_rise 2.2013e-05; t_p2b_fall 2.2013e-05; t_p1b_rise 2.2011e-05; t_p2_fall 2.7012e-05; t_p1_rise 2.7014e-05; t_p1b_fall 2.7013e-05; t_p2b_rise 2.7011e-05; clk_nonoverlap_rise_ns 2.22; clk_nonoverlap_fall_ns 2.08; clk_ch2_overlap_rise_ns 1.98; clk_ch2_overlap_fall_ns 1.97; t_clk_rise 2.2005e-05; clk_delay_ns 5.95; p1_f1 2.2011e-05; p1_f0 2.2011e-05; p2_r0 2.2013e-05; p2_r1 2.2014e-05; p1b_r0 2.2011e-05; p1b_r1 2.2011e-05; p2b_f1 2.2013e-05; p2b_f0 2.2012e-05; clk_p1_fall_ns 0.51; clk_p2_rise_ns 0.72; clk_p1b_rise_ns 0.7; clk_p2b_fall_ns 0.74; iavg 3.7453e-08; ioff 4.0539e-11; clk_supply_na 37.453; clk_supply_en_low_na 0.040538 and 2 more |
+| clk_tran | ff_hot | vdd=1.45 | schematic | aa090a8 | t_p1_fall 2.2016e-05; t_p2_rise 2.2021e-05; t_p2b_fall 2.2021e-05; t_p1b_rise 2.2016e-05; t_p2_fall 2.7017e-05; t_p1_rise 2.7022e-05; t_p1b_fall 2.7021e-05; t_p2b_rise 2.7016e-05; clk_nonoverlap_rise_ns 5.21; clk_nonoverlap_fall_ns 5.01; clk_ch2_overlap_rise_ns 4.82; clk_ch2_overlap_fall_ns 4.87; t_clk_rise 2.2005e-05; clk_delay_ns 10.96; p1_f1 2.2016e-05; p1_f0 2.2016e-05; p2_r0 2.2021e-05; p2_r1 2.2022e-05; p1b_r0 2.2015e-05; p1b_r1 2.2016e-05; p2b_f1 2.2021e-05; p2b_f0 2.202e-05; clk_p1_fall_ns 0.65; clk_p2_rise_ns 0.96; clk_p1b_rise_ns 1.19; clk_p2b_fall_ns 0.98; iavg 2.257e-08; ioff 7.2764e-11; clk_supply_na 22.57; clk_supply_en_low_na 0.072764 and 2 more |
+| clk_tran | ff_hot | vdd=1.95 | schematic | aa090a8 | t_p1_fall 2.2012e-05; t_p2_rise 2.2014e-05; t_p2b_fall 2.2014e-05; t_p1b_rise 2.2012e-05; t_p2_fall 2.7012e-05; t_p1_rise 2.7015e-05; t_p1b_fall 2.7014e-05; t_p2b_rise 2.7012e-05; clk_nonoverlap_rise_ns 2.82; clk_nonoverlap_fall_ns 2.59; clk_ch2_overlap_rise_ns 2.51; clk_ch2_overlap_fall_ns 2.55; t_clk_rise 2.2005e-05; clk_delay_ns 6.55; p1_f1 2.2012e-05; p1_f0 2.2011e-05; p2_r0 2.2014e-05; p2_r1 2.2015e-05; p1b_r0 2.2011e-05; p1b_r1 2.2012e-05; p2b_f1 2.2014e-05; p2b_f0 2.2014e-05; clk_p1_fall_ns 0.57; clk_p2_rise_ns 0.82; clk_p1b_rise_ns 0.96; clk_p2b_fall_ns 0.69; iavg 3.8377e-08; ioff 9.547e-11; clk_supply_na 38.377; clk_supply_en_low_na 0.09547 and 2 more |
+| clk_tran | sf | vdd=1.45 | schematic | aa090a8 | t_p1_fall 2.2019e-05; t_p2_rise 2.2026e-05; t_p2b_fall 2.2025e-05; t_p1b_rise 2.2019e-05; t_p2_fall 2.702e-05; t_p1_rise 2.7027e-05; t_p1b_fall 2.7026e-05; t_p2b_rise 2.702e-05; clk_nonoverlap_rise_ns 6.96; clk_nonoverlap_fall_ns 6.72; clk_ch2_overlap_rise_ns 6.35; clk_ch2_overlap_fall_ns 6.41; t_clk_rise 2.2005e-05; clk_delay_ns 13.84; p1_f1 2.2019e-05; p1_f0 2.2018e-05; p2_r0 2.2025e-05; p2_r1 2.2026e-05; p1b_r0 2.2018e-05; p1b_r1 2.2019e-05; p2b_f1 2.2025e-05; p2b_f0 2.2024e-05; clk_p1_fall_ns 0.71; clk_p2_rise_ns 1.11; clk_p1b_rise_ns 1.63; clk_p2b_fall_ns 1.02; iavg 2.1071e-08; ioff 2.9435e-11; clk_supply_na 21.071; clk_supply_en_low_na 0.029435 and 2 more |
+| clk_tran | sf | vdd=1.95 | schematic | aa090a8 | t_p1_fall 2.2012e-05; t_p2_rise 2.2015e-05; t_p2b_fall 2.2015e-05; t_p1b_rise 2.2012e-05; t_p2_fall 2.7013e-05; t_p1_rise 2.7016e-05; t_p1b_fall 2.7015e-05; t_p2b_rise 2.7013e-05; clk_nonoverlap_rise_ns 3; clk_nonoverlap_fall_ns 2.82; clk_ch2_overlap_rise_ns 2.61; clk_ch2_overlap_fall_ns 2.6; t_clk_rise 2.2005e-05; clk_delay_ns 7.05; p1_f1 2.2012e-05; p1_f0 2.2012e-05; p2_r0 2.2015e-05; p2_r1 2.2015e-05; p1b_r0 2.2011e-05; p1b_r1 2.2012e-05; p2b_f1 2.2015e-05; p2b_f0 2.2014e-05; clk_p1_fall_ns 0.51; clk_p2_rise_ns 0.7; clk_p1b_rise_ns 1; clk_p2b_fall_ns 0.75; iavg 3.6288e-08; ioff 4.766e-11; clk_supply_na 36.288; clk_supply_en_low_na 0.04766 and 2 more |
+| clk_tran | fs | vdd=1.45 | schematic | aa090a8 | t_p1_fall 2.2017e-05; t_p2_rise 2.2023e-05; t_p2b_fall 2.2022e-05; t_p1b_rise 2.2017e-05; t_p2_fall 2.7017e-05; t_p1_rise 2.7023e-05; t_p1b_fall 2.7022e-05; t_p2b_rise 2.7017e-05; clk_nonoverlap_rise_ns 5.73; clk_nonoverlap_fall_ns 5.49; clk_ch2_overlap_rise_ns 5.38; clk_ch2_overlap_fall_ns 5.43; t_clk_rise 2.2005e-05; clk_delay_ns 12.11; p1_f1 2.2018e-05; p1_f0 2.2017e-05; p2_r0 2.2022e-05; p2_r1 2.2023e-05; p1b_r0 2.2016e-05; p1b_r1 2.2017e-05; p2b_f1 2.2023e-05; p2b_f0 2.2022e-05; clk_p1_fall_ns 0.77; clk_p2_rise_ns 0.97; clk_p1b_rise_ns 1.22; clk_p2b_fall_ns 0.9; iavg 2.0743e-08; ioff 2.5278e-11; clk_supply_na 20.743; clk_supply_en_low_na 0.025278 and 2 more |
+| clk_tran | fs | vdd=1.95 | schematic | aa090a8 | t_p1_fall 2.2012e-05; t_p2_rise 2.2015e-05; t_p2b_fall 2.2015e-05; t_p1b_rise 2.2012e-05; t_p2_fall 2.7012e-05; t_p1_rise 2.7015e-05; t_p1b_fall 2.7014e-05; t_p2b_rise 2.7012e-05; clk_nonoverlap_rise_ns 2.71; clk_nonoverlap_fall_ns 2.68; clk_ch2_overlap_rise_ns 2.54; clk_ch2_overlap_fall_ns 2.55; t_clk_rise 2.2005e-05; clk_delay_ns 7.27; p1_f1 2.2013e-05; p1_f0 2.2012e-05; p2_r0 2.2015e-05; p2_r1 2.2015e-05; p1b_r0 2.2012e-05; p1b_r1 2.2012e-05; p2b_f1 2.2015e-05; p2b_f0 2.2014e-05; clk_p1_fall_ns 0.75; clk_p2_rise_ns 0.74; clk_p1b_rise_ns 0.82; clk_p2b_fall_ns 0.75; iavg 3.6487e-08; ioff 4.2775e-11; clk_supply_na 36.487; clk_supply_en_low_na 0.042775 and 2 more |
+| clk_tran | ss_passive_low | vdd=1.45 | schematic | aa090a8 | t_p1_fall 2.202e-05; t_p2_rise 2.2027e-05; t_p2b_fall 2.2026e-05; t_p1b_rise 2.2019e-05; t_p2_fall 2.702e-05; t_p1_rise 2.7028e-05; t_p1b_fall 2.7027e-05; t_p2b_rise 2.702e-05; clk_nonoverlap_rise_ns 7.33; clk_nonoverlap_fall_ns 7.15; clk_ch2_overlap_rise_ns 6.94; clk_ch2_overlap_fall_ns 6.9; t_clk_rise 2.2005e-05; clk_delay_ns 14.66; p1_f1 2.202e-05; p1_f0 2.2019e-05; p2_r0 2.2026e-05; p2_r1 2.2028e-05; p1b_r0 2.2019e-05; p1b_r1 2.202e-05; p2b_f1 2.2027e-05; p2b_f0 2.2026e-05; clk_p1_fall_ns 0.79; clk_p2_rise_ns 1.01; clk_p1b_rise_ns 1.51; clk_p2b_fall_ns 1.01; iavg 2.0169e-08; ioff 2.5594e-11; clk_supply_na 20.169; clk_supply_en_low_na 0.025594 and 2 more |
+| clk_tran | ss_passive_low | vdd=1.95 | schematic | aa090a8 | t_p1_fall 2.2013e-05; t_p2_rise 2.2016e-05; t_p2b_fall 2.2016e-05; t_p1b_rise 2.2013e-05; t_p2_fall 2.7013e-05; t_p1_rise 2.7016e-05; t_p1b_fall 2.7016e-05; t_p2b_rise 2.7013e-05; clk_nonoverlap_rise_ns 3.23; clk_nonoverlap_fall_ns 3.09; clk_ch2_overlap_rise_ns 3.02; clk_ch2_overlap_fall_ns 3.04; t_clk_rise 2.2005e-05; clk_delay_ns 7.95; p1_f1 2.2013e-05; p1_f0 2.2013e-05; p2_r0 2.2016e-05; p2_r1 2.2017e-05; p1b_r0 2.2012e-05; p1b_r1 2.2013e-05; p2b_f1 2.2016e-05; p2b_f0 2.2015e-05; clk_p1_fall_ns 0.53; clk_p2_rise_ns 0.8; clk_p1b_rise_ns 0.97; clk_p2b_fall_ns 0.8; iavg 3.4371e-08; ioff 4.5377e-11; clk_supply_na 34.371; clk_supply_en_low_na 0.045377 and 2 more |
+| clk_tran | ff_passive_high | vdd=1.45 | schematic | aa090a8 | t_p1_fall 2.2016e-05; t_p2_rise 2.2022e-05; t_p2b_fall 2.2021e-05; t_p1b_rise 2.2016e-05; t_p2_fall 2.7017e-05; t_p1_rise 2.7022e-05; t_p1b_fall 2.7022e-05; t_p2b_rise 2.7017e-05; clk_nonoverlap_rise_ns 5.46; clk_nonoverlap_fall_ns 5.19; clk_ch2_overlap_rise_ns 4.9; clk_ch2_overlap_fall_ns 4.95; t_clk_rise 2.2005e-05; clk_delay_ns 11.31; p1_f1 2.2017e-05; p1_f0 2.2016e-05; p2_r0 2.2021e-05; p2_r1 2.2022e-05; p1b_r0 2.2016e-05; p1b_r1 2.2017e-05; p2b_f1 2.2021e-05; p2b_f0 2.2021e-05; clk_p1_fall_ns 0.59; clk_p2_rise_ns 0.87; clk_p1b_rise_ns 1.2; clk_p2b_fall_ns 0.88; iavg 2.1608e-08; ioff 2.713e-11; clk_supply_na 21.608; clk_supply_en_low_na 0.02713 and 2 more |
+| clk_tran | ff_passive_high | vdd=1.95 | schematic | aa090a8 | t_p1_fall 2.2011e-05; t_p2_rise 2.2014e-05; t_p2b_fall 2.2014e-05; t_p1b_rise 2.2011e-05; t_p2_fall 2.7012e-05; t_p1_rise 2.7014e-05; t_p1b_fall 2.7014e-05; t_p2b_rise 2.7012e-05; clk_nonoverlap_rise_ns 2.43; clk_nonoverlap_fall_ns 2.39; clk_ch2_overlap_rise_ns 2.31; clk_ch2_overlap_fall_ns 2.26; t_clk_rise 2.2005e-05; clk_delay_ns 6.47; p1_f1 2.2012e-05; p1_f0 2.2011e-05; p2_r0 2.2014e-05; p2_r1 2.2014e-05; p1b_r0 2.2011e-05; p1b_r1 2.2012e-05; p2b_f1 2.2014e-05; p2b_f0 2.2013e-05; clk_p1_fall_ns 0.43; clk_p2_rise_ns 0.68; clk_p1b_rise_ns 0.81; clk_p2b_fall_ns 0.67; iavg 3.7979e-08; ioff 4.3096e-11; clk_supply_na 37.979; clk_supply_en_low_na 0.043096 and 2 more |
+| drv_dc | ss_cold | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095152; x_0 0.51917; x_10u 0.60355; x_200u 0.7303; g2_0 3.1159e-05; g2_10u 0.00028613; g2_200u 0.0039769; g_200u 0.50292; ivin_0 -1.327e-06; iport_0 1.0438e-06; x_0_v 0.51917; x_10u_v 0.60354; x_200u_v 0.7303; g_200u_v 0.50292; g2_0_us 31.159; g2_10u_us 286.13; g2_200u_us 3976.9; iq_drv_eco_ua 0.28319; iq_with_divider_eco_ua 1.327; cg_noload_pf 0.52266; x_0n 0.60959; x_3m 0.9282; g2_3m 0.02451; g2_0n 0.00033047; g_3m 0.3427; ivin_0n -1.4732e-05; iport_0n 1.0438e-06; x_0_normal_v 0.60959; x_3m_v 0.9282; g_3m_v 0.3427 and 11 more |
+| drv_dc | ss_cold | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095152; x_0 0.49376; x_10u 0.57484; x_200u 0.69332; g2_0 3.1736e-05; g2_10u 0.0003028; g2_200u 0.0043043; g_200u 1.0368; ivin_0 -1.2928e-06; iport_0 1.0438e-06; x_0_v 0.49376; x_10u_v 0.57484; x_200u_v 0.69332; g_200u_v 1.0368; g2_0_us 31.735; g2_10u_us 302.8; g2_200u_us 4304.4; iq_drv_eco_ua 0.24899; iq_with_divider_eco_ua 1.2928; cg_noload_pf 0.51224; x_0n 0.58125; x_3m 0.86887; g2_3m 0.029926; g2_0n 0.00035651; g_3m 0.87925; ivin_0n -1.4485e-05; iport_0n 1.0438e-06; x_0_normal_v 0.58125; x_3m_v 0.86887; g_3m_v 0.87925 and 11 more |
+| drv_dc | ss_hot | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095167; x_0 0.34403; x_10u 0.46402; x_200u 0.62824; g2_0 2.1039e-05; g2_10u 0.00020972; g2_200u 0.0031908; g_200u 0.79946; ivin_0 -1.3016e-06; iport_0 1.0439e-06; x_0_v 0.34403; x_10u_v 0.46402; x_200u_v 0.62824; g_200u_v 0.79946; g2_0_us 21.039; g2_10u_us 209.72; g2_200u_us 3190.8; iq_drv_eco_ua 0.25775; iq_with_divider_eco_ua 1.3016; cg_noload_pf 0.52232; x_0n 0.46825; x_3m 0.87518; g2_3m 0.019536; g2_0n 0.00022654; g_3m 0.57191; ivin_0n -1.3491e-05; iport_0n 1.0438e-06; x_0_normal_v 0.46825; x_3m_v 0.87518; g_3m_v 0.5719 and 11 more |
+| drv_dc | ss_hot | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095175; x_0 0.30924; x_10u 0.43377; x_200u 0.59587; g2_0 2.0192e-05; g2_10u 0.00020562; g2_200u 0.0033483; g_200u 1.3347; ivin_0 -1.2813e-06; iport_0 1.0439e-06; x_0_v 0.30923; x_10u_v 0.43377; x_200u_v 0.59587; g_200u_v 1.3347; g2_0_us 20.192; g2_10u_us 205.62; g2_200u_us 3348.3; iq_drv_eco_ua 0.23747; iq_with_divider_eco_ua 1.2813; cg_noload_pf 0.52119; x_0n 0.43885; x_3m 0.817; g2_3m 0.023461; g2_0n 0.00022569; g_3m 1.1105; ivin_0n -1.3445e-05; iport_0n 1.0439e-06; x_0_normal_v 0.43885; x_3m_v 0.817; g_3m_v 1.1105 and 11 more |
+| drv_dc | ff_cold | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095147; x_0 0.50423; x_10u 0.58696; x_200u 0.73183; g2_0 3.8507e-05; g2_10u 0.00026294; g2_200u 0.0034747; g_200u 0.58689; ivin_0 -1.7634e-06; iport_0 1.4122e-06; x_0_v 0.50423; x_10u_v 0.58696; x_200u_v 0.73184; g_200u_v 0.58689; g2_0_us 38.507; g2_10u_us 262.94; g2_200u_us 3474.7; iq_drv_eco_ua 0.35121; iq_with_divider_eco_ua 1.7634; cg_noload_pf 0.55972; x_0n 0.58575; x_3m 0.94569; g2_3m 0.024109; g2_0n 0.00025646; g_3m 0.42609; ivin_0n -1.3477e-05; iport_0n 1.4121e-06; x_0_normal_v 0.58575; x_3m_v 0.94569; g_3m_v 0.42609 and 11 more |
+| drv_dc | ff_cold | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095148; x_0 0.45709; x_10u 0.53273; x_200u 0.65532; g2_0 4.0456e-05; g2_10u 0.00030015; g2_200u 0.0040947; g_200u 1.1555; ivin_0 -1.6661e-06; iport_0 1.4122e-06; x_0_v 0.45709; x_10u_v 0.53273; x_200u_v 0.65532; g_200u_v 1.1555; g2_0_us 40.456; g2_10u_us 300.14; g2_200u_us 4094.7; iq_drv_eco_ua 0.25395; iq_with_divider_eco_ua 1.6661; cg_noload_pf 0.55781; x_0n 0.53239; x_3m 0.83825; g2_3m 0.029124; g2_0n 0.00029761; g_3m 0.99644; ivin_0n -1.264e-05; iport_0n 1.4122e-06; x_0_normal_v 0.53239; x_3m_v 0.83825; g_3m_v 0.99643 and 11 more |
+| drv_dc | ff_hot | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095171; x_0 0.31217; x_10u 0.4264; x_200u 0.6009; g2_0 2.6303e-05; g2_10u 0.0002032; g2_200u 0.002954; g_200u 0.92142; ivin_0 -1.6822e-06; iport_0 1.4122e-06; x_0_v 0.31217; x_10u_v 0.4264; x_200u_v 0.6009; g_200u_v 0.92142; g2_0_us 26.303; g2_10u_us 203.2; g2_200u_us 2954; iq_drv_eco_ua 0.26993; iq_with_divider_eco_ua 1.6822; cg_noload_pf 0.55777; x_0n 0.42177; x_3m 0.86278; g2_3m 0.019004; g2_0n 0.0001877; g_3m 0.68865; ivin_0n -1.2004e-05; iport_0n 1.4123e-06; x_0_normal_v 0.42178; x_3m_v 0.86278; g_3m_v 0.68865 and 11 more |
+| drv_dc | ff_hot | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095202; x_0 0.24926; x_10u 0.37399; x_200u 0.54045; g2_0 2.2913e-05; g2_10u 0.00019712; g2_200u 0.0032919; g_200u 1.4892; ivin_0 -1.6519e-06; iport_0 1.4122e-06; x_0_v 0.24926; x_10u_v 0.37399; x_200u_v 0.54045; g_200u_v 1.4892; g2_0_us 22.913; g2_10u_us 197.12; g2_200u_us 3291.9; iq_drv_eco_ua 0.23966; iq_with_divider_eco_ua 1.6519; cg_noload_pf 0.56169; x_0n 0.37001; x_3m 0.76407; g2_3m 0.023365; g2_0n 0.00018365; g_3m 1.2592; ivin_0n -1.1872e-05; iport_0n 1.4122e-06; x_0_normal_v 0.37; x_3m_v 0.76407; g_3m_v 1.2592 and 11 more |
+| drv_dc | sf | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095154; x_0 0.38823; x_10u 0.48751; x_200u 0.63959; g2_0 2.8433e-05; g2_10u 0.00023727; g2_200u 0.0033039; g_200u 0.63678; ivin_0 -1.4913e-06; iport_0 1.2003e-06; x_0_v 0.38823; x_10u_v 0.48751; x_200u_v 0.63959; g_200u_v 0.63678; g2_0_us 28.433; g2_10u_us 237.27; g2_200u_us 3303.9; iq_drv_eco_ua 0.29097; iq_with_divider_eco_ua 1.4913; cg_noload_pf 0.5333; x_0n 0.48517; x_3m 0.87969; g2_3m 0.020352; g2_0n 0.00022644; g_3m 0.43995; ivin_0n -1.2405e-05; iport_0n 1.2003e-06; x_0_normal_v 0.48517; x_3m_v 0.87969; g_3m_v 0.43995 and 11 more |
+| drv_dc | sf | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095163; x_0 0.35009; x_10u 0.45039; x_200u 0.59245; g2_0 2.6714e-05; g2_10u 0.0002449; g2_200u 0.0036805; g_200u 1.1853; ivin_0 -1.4526e-06; iport_0 1.2004e-06; x_0_v 0.35009; x_10u_v 0.45039; x_200u_v 0.59245; g_200u_v 1.1853; g2_0_us 26.714; g2_10u_us 244.9; g2_200u_us 3680.5; iq_drv_eco_ua 0.25227; iq_with_divider_eco_ua 1.4526; cg_noload_pf 0.53258; x_0n 0.44884; x_3m 0.79834; g2_3m 0.025199; g2_0n 0.00023698; g_3m 0.99129; ivin_0n -1.2197e-05; iport_0n 1.2003e-06; x_0_normal_v 0.44884; x_3m_v 0.79834; g_3m_v 0.99129 and 11 more |
+| drv_dc | fs | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095149; x_0 0.43919; x_10u 0.53842; x_200u 0.68698; g2_0 2.809e-05; g2_10u 0.00023994; g2_200u 0.0034341; g_200u 0.78305; ivin_0 -1.4661e-06; iport_0 1.2004e-06; x_0_v 0.43919; x_10u_v 0.53842; x_200u_v 0.68698; g_200u_v 0.78305; g2_0_us 28.09; g2_10u_us 239.94; g2_200u_us 3434.1; iq_drv_eco_ua 0.26576; iq_with_divider_eco_ua 1.4661; cg_noload_pf 0.53329; x_0n 0.54283; x_3m 0.91535; g2_3m 0.021719; g2_0n 0.00026233; g_3m 0.58427; ivin_0n -1.3863e-05; iport_0n 1.2003e-06; x_0_normal_v 0.54283; x_3m_v 0.91535; g_3m_v 0.58427 and 11 more |
+| drv_dc | fs | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095152; x_0 0.40162; x_10u 0.50231; x_200u 0.64204; g2_0 2.6336e-05; g2_10u 0.0002465; g2_200u 0.0037714; g_200u 1.3306; ivin_0 -1.4361e-06; iport_0 1.2003e-06; x_0_v 0.40162; x_10u_v 0.50231; x_200u_v 0.64204; g_200u_v 1.3306; g2_0_us 26.336; g2_10u_us 246.5; g2_200u_us 3771.4; iq_drv_eco_ua 0.23574; iq_with_divider_eco_ua 1.4361; cg_noload_pf 0.53324; x_0n 0.50732; x_3m 0.84219; g2_3m 0.025903; g2_0n 0.00027444; g_3m 1.1344; ivin_0n -1.3723e-05; iport_0n 1.2003e-06; x_0_normal_v 0.50732; x_3m_v 0.84219; g_3m_v 1.1344 and 11 more |
+| drv_dc | ss_passive_low | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095146; x_0 0.43811; x_10u 0.52868; x_200u 0.67214; g2_0 3.3984e-05; g2_10u 0.00025073; g2_200u 0.0035372; g_200u 0.66148; ivin_0 -1.699e-06; iport_0 1.4121e-06; x_0_v 0.43811; x_10u_v 0.52868; x_200u_v 0.67214; g_200u_v 0.66148; g2_0_us 33.984; g2_10u_us 250.74; g2_200u_us 3537.2; iq_drv_eco_ua 0.28682; iq_with_divider_eco_ua 1.699; cg_noload_pf 0.51814; x_0n 0.53355; x_3m 0.89818; g2_3m 0.021405; g2_0n 0.00027745; g_3m 0.46503; ivin_0n -1.4332e-05; iport_0n 1.4122e-06; x_0_normal_v 0.53355; x_3m_v 0.89818; g_3m_v 0.46503 and 11 more |
+| drv_dc | ss_passive_low | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095149; x_0 0.40932; x_10u 0.50074; x_200u 0.63862; g2_0 3.2646e-05; g2_10u 0.00025492; g2_200u 0.0037859; g_200u 1.1962; ivin_0 -1.6656e-06; iport_0 1.4121e-06; x_0_v 0.40932; x_10u_v 0.50074; x_200u_v 0.63862; g_200u_v 1.1962; g2_0_us 32.646; g2_10u_us 254.92; g2_200u_us 3785.9; iq_drv_eco_ua 0.25346; iq_with_divider_eco_ua 1.6656; cg_noload_pf 0.51599; x_0n 0.50623; x_3m 0.83923; g2_3m 0.025723; g2_0n 0.00028688; g_3m 1.0027; ivin_0n -1.4236e-05; iport_0n 1.4121e-06; x_0_normal_v 0.50623; x_3m_v 0.83923; g_3m_v 1.0027 and 11 more |
+| drv_dc | ff_passive_high | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095155; x_0 0.38786; x_10u 0.4967; x_200u 0.65584; g2_0 2.3618e-05; g2_10u 0.00022587; g2_200u 0.003174; g_200u 0.76637; ivin_0 -1.313e-06; iport_0 1.0438e-06; x_0_v 0.38786; x_10u_v 0.4967; x_200u_v 0.65584; g_200u_v 0.76637; g2_0_us 23.619; g2_10u_us 225.87; g2_200u_us 3174; iq_drv_eco_ua 0.26923; iq_with_divider_eco_ua 1.313; cg_noload_pf 0.54949; x_0n 0.49365; x_3m 0.89916; g2_3m 0.020827; g2_0n 0.000213; g_3m 0.56694; ivin_0n -1.2046e-05; iport_0n 1.0438e-06; x_0_normal_v 0.49365; x_3m_v 0.89916; g_3m_v 0.56694 and 11 more |
+| drv_dc | ff_passive_high | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095166; x_0 0.33588; x_10u 0.4468; x_200u 0.59045; g2_0 2.1325e-05; g2_10u 0.00023669; g2_200u 0.0036791; g_200u 1.3345; ivin_0 -1.2796e-06; iport_0 1.0438e-06; x_0_v 0.33588; x_10u_v 0.44681; x_200u_v 0.59045; g_200u_v 1.3345; g2_0_us 21.325; g2_10u_us 236.69; g2_200u_us 3679.1; iq_drv_eco_ua 0.2358; iq_with_divider_eco_ua 1.2796; cg_noload_pf 0.55245; x_0n 0.44464; x_3m 0.79571; g2_3m 0.025329; g2_0n 0.00022617; g_3m 1.1373; ivin_0n -1.1793e-05; iport_0n 1.0437e-06; x_0_normal_v 0.44464; x_3m_v 0.79571; g_3m_v 1.1373 and 11 more |
+| fb_dc | ss_cold | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095152; divider_ua 1.0438; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 50.155; rx_normal_kohm 9.9465 |
+| fb_dc | ss_cold | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095152; divider_ua 1.0438; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 50.155; rx_normal_kohm 9.9065 |
+| fb_dc | ss_hot | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095156; divider_ua 1.0439; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 53.295; rx_normal_kohm 10.617 |
+| fb_dc | ss_hot | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095156; divider_ua 1.0439; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 53.295; rx_normal_kohm 10.565 |
+| fb_dc | ff_cold | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095147; divider_ua 1.4122; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 38.17; rx_normal_kohm 7.5627 |
+| fb_dc | ff_cold | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095147; divider_ua 1.4122; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 38.17; rx_normal_kohm 7.5421 |
+| fb_dc | ff_hot | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095152; divider_ua 1.4122; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 40.557; rx_normal_kohm 8.089 |
+| fb_dc | ff_hot | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095152; divider_ua 1.4122; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 40.557; rx_normal_kohm 8.0522 |
+| fb_dc | sf | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095147; divider_ua 1.2004; cout_pf 100.37; cc_pf 14.544; cx_pf 19.998; rx_eco_kohm 45.688; rx_normal_kohm 9.0775 |
+| fb_dc | sf | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095147; divider_ua 1.2004; cout_pf 100.37; cc_pf 14.544; cx_pf 19.998; rx_eco_kohm 45.688; rx_normal_kohm 9.0421 |
+| fb_dc | fs | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095147; divider_ua 1.2004; cout_pf 100.37; cc_pf 14.544; cx_pf 19.998; rx_eco_kohm 45.688; rx_normal_kohm 9.0943 |
+| fb_dc | fs | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095147; divider_ua 1.2004; cout_pf 100.37; cc_pf 14.544; cx_pf 19.998; rx_eco_kohm 45.688; rx_normal_kohm 9.0507 |
+| fb_dc | ss_passive_low | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095144; divider_ua 1.4121; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 38.66; rx_normal_kohm 7.7295 |
+| fb_dc | ss_passive_low | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095144; divider_ua 1.4121; cout_pf 88.795; cc_pf 12.863; cx_pf 17.686; rx_eco_kohm 38.66; rx_normal_kohm 7.6825 |
+| fb_dc | ff_passive_high | vdd=1.45 | schematic | aa090a8 | fb_error_mv 0.095149; divider_ua 1.0438; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 52.409; rx_normal_kohm 10.382 |
+| fb_dc | ff_passive_high | vdd=1.95 | schematic | aa090a8 | fb_error_mv 0.095149; divider_ua 1.0438; cout_pf 112.58; cc_pf 16.319; cx_pf 22.438; rx_eco_kohm 52.409; rx_normal_kohm 10.351 |
+| biasstart | ss_cold | vdd=1.45 | schematic | aa090a8 | vr_final 0.054611; start_en_us 1.9891; start_dead_us 2.8003; start_us 2.8003; inj_eco 5.1872e-17; inj_nrm 5.187e-17; det_eco 0.0043368; ok_share 0.76551; ok_us 44.541; vr_ramp 0.054611; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 6.9212e-07; idd_nrm 1.6845e-06; iu_eco 7.1496e-08; iu_nrm 3.365e-07; idd_eco_ua 0.69212; idd_normal_ua 1.6845; iu_eco_na 71.496; iu_normal_na 336.5; injector_pct 7.2552e-08; vr_d 0.056081; vin_rise 1.2743; vin_fall 1.2293; vref_fall 0.51765; vref_rise 0.5216; okd_low 1.4799e-05; vin_rise_v 1.2743; vin_fall_v 1.2292; vin_hyst_mv 45.021 and 14 more |
+| biasstart | ss_cold | vdd=1.95 | schematic | aa090a8 | vr_final 0.058156; start_en_us 1.4791; start_dead_us 1.7391; start_us 1.7391; inj_eco 1.0795e-16; inj_nrm 1.0793e-16; det_eco 0.024456; ok_share 0.80669; ok_us 36.718; vr_ramp 0.058156; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 8.7753e-07; idd_nrm 2.0462e-06; iu_eco 8.1957e-08; iu_nrm 3.8775e-07; idd_eco_ua 0.87753; idd_normal_ua 2.0462; iu_eco_na 81.957; iu_normal_na 387.75; injector_pct 1.3171e-07; vr_d 0.056081; vin_rise 1.2742; vin_fall 1.2293; vref_fall 0.51765; vref_rise 0.5216; okd_low -4.1586e-05; vin_rise_v 1.2742; vin_fall_v 1.2293; vin_hyst_mv 44.915 and 14 more |
+| biasstart | ss_hot | vdd=1.45 | schematic | aa090a8 | vr_final 0.083593; start_en_us 1.9279; start_dead_us 2.7659; start_us 2.7659; inj_eco 2.9581e-13; inj_nrm 2.9581e-13; det_eco 0.0042734; ok_share 0.86057; ok_us 26.485; vr_ramp 0.083593; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 9.3337e-07; idd_nrm 2.4395e-06; iu_eco 1.0194e-07; iu_nrm 4.9346e-07; idd_eco_ua 0.93337; idd_normal_ua 2.4395; iu_eco_na 101.94; iu_normal_na 493.46; injector_pct 0.00029018; vr_d 0.085058; vin_rise 1.333; vin_fall 1.292; vref_fall 0.46125; vref_rise 0.4658; okd_low 9.7975e-05; vin_rise_v 1.333; vin_fall_v 1.292; vin_hyst_mv 40.997 and 14 more |
+| biasstart | ss_hot | vdd=1.95 | schematic | aa090a8 | vr_final 0.087154; start_en_us 1.5948; start_dead_us 1.9294; start_us 1.9294; inj_eco 3.9053e-13; inj_nrm 3.9053e-13; det_eco 0.015086; ok_share 0.87771; ok_us 23.228; vr_ramp 0.087154; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.0978e-06; idd_nrm 2.7663e-06; iu_eco 1.1168e-07; iu_nrm 5.3566e-07; idd_eco_ua 1.0978; idd_normal_ua 2.7664; iu_eco_na 111.68; iu_normal_na 535.66; injector_pct 0.0003497; vr_d 0.085058; vin_rise 1.3334; vin_fall 1.292; vref_fall 0.46125; vref_rise 0.4658; okd_low -8.4711e-05; vin_rise_v 1.3334; vin_fall_v 1.292; vin_hyst_mv 41.309 and 14 more |
+| biasstart | ff_cold | vdd=1.45 | schematic | aa090a8 | vr_final 0.056325; start_en_us 1.7043; start_dead_us 2.3476; start_us 2.3476; inj_eco 1.9698e-16; inj_nrm 1.9696e-16; det_eco 0.0039254; ok_share 0.86283; ok_us 26.055; vr_ramp 0.056325; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 8.8873e-07; idd_nrm 2.1889e-06; iu_eco 9.3062e-08; iu_nrm 4.4078e-07; idd_eco_ua 0.88873; idd_normal_ua 2.1889; iu_eco_na 93.062; iu_normal_na 440.78; injector_pct 2.1166e-07; vr_d 0.057701; vin_rise 1.2495; vin_fall 1.2123; vref_fall 0.48738; vref_rise 0.4908; okd_low 1.8418e-05; vin_rise_v 1.2495; vin_fall_v 1.2123; vin_hyst_mv 37.183 and 14 more |
+| biasstart | ff_cold | vdd=1.95 | schematic | aa090a8 | vr_final 0.059654; start_en_us 1.3125; start_dead_us 1.5948; start_us 1.5948; inj_eco 3.8504e-16; inj_nrm 3.8504e-16; det_eco 0.022327; ok_share 0.88582; ok_us 21.689; vr_ramp 0.059654; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.1142e-06; idd_nrm 2.6222e-06; iu_eco 1.0535e-07; iu_nrm 4.9853e-07; idd_eco_ua 1.1141; idd_normal_ua 2.6222; iu_eco_na 105.35; iu_normal_na 498.53; injector_pct 3.6548e-07; vr_d 0.057701; vin_rise 1.2496; vin_fall 1.2123; vref_fall 0.48738; vref_rise 0.4908; okd_low -3.1035e-05; vin_rise_v 1.2496; vin_fall_v 1.2123; vin_hyst_mv 37.301 and 14 more |
+| biasstart | ff_hot | vdd=1.45 | schematic | aa090a8 | vr_final 0.085534; start_en_us 1.5926; start_dead_us 2.214; start_us 2.214; inj_eco 7.6008e-13; inj_nrm 7.6007e-13; det_eco 0.0045361; ok_share 0.91711; ok_us 15.745; vr_ramp 0.085534; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 1.2038e-06; idd_nrm 3.1532e-06; iu_eco 1.3169e-07; iu_nrm 6.3851e-07; idd_eco_ua 1.2038; idd_normal_ua 3.1532; iu_eco_na 131.69; iu_normal_na 638.51; injector_pct 0.00057719; vr_d 0.086925; vin_rise 1.3205; vin_fall 1.284; vref_fall 0.4344; vref_rise 0.4382; okd_low -0.00011292; vin_rise_v 1.3205; vin_fall_v 1.284; vin_hyst_mv 36.47 and 14 more |
+| biasstart | ff_hot | vdd=1.95 | schematic | aa090a8 | vr_final 0.088925; start_en_us 1.3953; start_dead_us 1.6263; start_us 1.6263; inj_eco 9.9585e-13; inj_nrm 9.9583e-13; det_eco 0.015387; ok_share 0.92667; ok_us 13.928; vr_ramp 0.088925; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.4077e-06; idd_nrm 3.5525e-06; iu_eco 1.4324e-07; iu_nrm 6.8742e-07; idd_eco_ua 1.4077; idd_normal_ua 3.5525; iu_eco_na 143.24; iu_normal_na 687.42; injector_pct 0.00069525; vr_d 0.086925; vin_rise 1.3203; vin_fall 1.284; vref_fall 0.4344; vref_rise 0.4382; okd_low 6.1029e-05; vin_rise_v 1.3203; vin_fall_v 1.284; vin_hyst_mv 36.264 and 14 more |
+| biasstart | sf | vdd=1.45 | schematic | aa090a8 | vr_final 0.070028; start_en_us 1.7215; start_dead_us 2.6184; start_us 2.6184; inj_eco 6.3586e-14; inj_nrm 6.3585e-14; det_eco 0.0035279; ok_share 0.86064; ok_us 26.471; vr_ramp 0.070028; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 9.0508e-07; idd_nrm 2.3106e-06; iu_eco 9.7716e-08; iu_nrm 4.7145e-07; idd_eco_ua 0.90507; idd_normal_ua 2.3106; iu_eco_na 97.716; iu_normal_na 471.44; injector_pct 6.5073e-05; vr_d 0.07151; vin_rise 1.2469; vin_fall 1.1978; vref_fall 0.44032; vref_rise 0.44418; okd_low 4.3887e-05; vin_rise_v 1.2469; vin_fall_v 1.1978; vin_hyst_mv 49.086 and 14 more |
+| biasstart | sf | vdd=1.95 | schematic | aa090a8 | vr_final 0.073618; start_en_us 1.3526; start_dead_us 1.6824; start_us 1.6824; inj_eco 9.0767e-14; inj_nrm 9.0764e-14; det_eco 0.015468; ok_share 0.87944; ok_us 22.9; vr_ramp 0.073619; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.0925e-06; idd_nrm 2.6864e-06; iu_eco 1.0884e-07; iu_nrm 5.187e-07; idd_eco_ua 1.0925; idd_normal_ua 2.6864; iu_eco_na 108.84; iu_normal_na 518.7; injector_pct 8.3398e-05; vr_d 0.07151; vin_rise 1.2469; vin_fall 1.1978; vref_fall 0.44025; vref_rise 0.44418; okd_low -5.0655e-05; vin_rise_v 1.2469; vin_fall_v 1.1978; vin_hyst_mv 49.082 and 14 more |
+| biasstart | fs | vdd=1.45 | schematic | aa090a8 | vr_final 0.071652; start_en_us 1.8936; start_dead_us 2.5849; start_us 2.5849; inj_eco 7.5437e-15; inj_nrm 7.5437e-15; det_eco 0.0050773; ok_share 0.86764; ok_us 25.142; vr_ramp 0.071652; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 9.4039e-07; idd_nrm 2.4074e-06; iu_eco 1.0068e-07; iu_nrm 4.8449e-07; idd_eco_ua 0.94039; idd_normal_ua 2.4074; iu_eco_na 100.68; iu_normal_na 484.49; injector_pct 7.4925e-06; vr_d 0.073013; vin_rise 1.3479; vin_fall 1.3079; vref_fall 0.5013; vref_rise 0.5054; okd_low -7.9723e-05; vin_rise_v 1.3479; vin_fall_v 1.3079; vin_hyst_mv 40.001 and 14 more |
+| biasstart | fs | vdd=1.95 | schematic | aa090a8 | vr_final 0.07496; start_en_us 1.6744; start_dead_us 1.8313; start_us 1.8313; inj_eco 1.1549e-14; inj_nrm 1.1549e-14; det_eco 0.019748; ok_share 0.88562; ok_us 21.726; vr_ramp 0.07496; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.1317e-06; idd_nrm 2.7728e-06; iu_eco 1.1116e-07; iu_nrm 5.3129e-07; idd_eco_ua 1.1317; idd_normal_ua 2.7728; iu_eco_na 111.16; iu_normal_na 531.28; injector_pct 1.0389e-05; vr_d 0.073013; vin_rise 1.3477; vin_fall 1.3079; vref_fall 0.5013; vref_rise 0.5054; okd_low 5.4721e-05; vin_rise_v 1.3477; vin_fall_v 1.3079; vin_hyst_mv 39.852 and 14 more |
+| biasstart | ss_passive_low | vdd=1.45 | schematic | aa090a8 | vr_final 0.070362; start_en_us 1.6695; start_dead_us 2.6062; start_us 2.6062; inj_eco 1.2574e-14; inj_nrm 1.2574e-14; det_eco 0.0031626; ok_share 0.89298; ok_us 20.328; vr_ramp 0.070362; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 1.0958e-06; idd_nrm 2.7992e-06; iu_eco 1.1767e-07; iu_nrm 5.6364e-07; idd_eco_ua 1.0958; idd_normal_ua 2.7992; iu_eco_na 117.67; iu_normal_na 563.64; injector_pct 1.0686e-05; vr_d 0.071804; vin_rise 1.3199; vin_fall 1.2842; vref_fall 0.4977; vref_rise 0.5012; okd_low -6.8958e-05; vin_rise_v 1.3199; vin_fall_v 1.2842; vin_hyst_mv 35.644 and 14 more |
+| biasstart | ss_passive_low | vdd=1.95 | schematic | aa090a8 | vr_final 0.07386; start_en_us 1.3672; start_dead_us 1.6948; start_us 1.6948; inj_eco 1.6762e-14; inj_nrm 1.6762e-14; det_eco 0.012254; ok_share 0.90841; ok_us 17.397; vr_ramp 0.07386; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 1.3026e-06; idd_nrm 3.2261e-06; iu_eco 1.303e-07; iu_nrm 6.2332e-07; idd_eco_ua 1.3026; idd_normal_ua 3.2261; iu_eco_na 130.3; iu_normal_na 623.32; injector_pct 1.2865e-05; vr_d 0.071804; vin_rise 1.3199; vin_fall 1.2843; vref_fall 0.4977; vref_rise 0.5012; okd_low 5.5482e-05; vin_rise_v 1.3199; vin_fall_v 1.2843; vin_hyst_mv 35.659 and 14 more |
+| biasstart | ff_passive_high | vdd=1.45 | schematic | aa090a8 | vr_final 0.071319; start_en_us 1.849; start_dead_us 2.5307; start_us 2.5307; inj_eco 3.9911e-14; inj_nrm 3.9911e-14; det_eco 0.0055845; ok_share 0.83413; ok_us 31.507; vr_ramp 0.071319; ramp_ratio 1; ramp_ok_v 1.45; idd_eco 7.9936e-07; idd_nrm 2.0437e-06; iu_eco 8.5911e-08; iu_nrm 4.144e-07; idd_eco_ua 0.79936; idd_normal_ua 2.0437; iu_eco_na 85.911; iu_normal_na 414.4; injector_pct 4.6456e-05; vr_d 0.072716; vin_rise 1.2624; vin_fall 1.2223; vref_fall 0.4449; vref_rise 0.4494; okd_low -6.1891e-05; vin_rise_v 1.2624; vin_fall_v 1.2223; vin_hyst_mv 40.099 and 14 more |
+| biasstart | ff_passive_high | vdd=1.95 | schematic | aa090a8 | vr_final 0.074713; start_en_us 1.6378; start_dead_us 1.863; start_us 1.863; inj_eco 6.9169e-14; inj_nrm 6.9165e-14; det_eco 0.025094; ok_share 0.85426; ok_us 27.684; vr_ramp 0.074713; ramp_ratio 1; ramp_ok_v 1.95; idd_eco 9.7815e-07; idd_nrm 2.3752e-06; iu_eco 9.5353e-08; iu_nrm 4.5418e-07; idd_eco_ua 0.97815; idd_normal_ua 2.3752; iu_eco_na 95.353; iu_normal_na 454.18; injector_pct 7.254e-05; vr_d 0.072716; vin_rise 1.2625; vin_fall 1.2223; vref_fall 0.4449; vref_rise 0.4494; okd_low 5.0078e-05; vin_rise_v 1.2625; vin_fall_v 1.2223; vin_hyst_mv 40.217 and 14 more |
+| regulate | ss_cold | vdd=1.45 | schematic | aa090a8 | level 1.1989..1.2; top 1.1991..1.2001; bottom 1.1973..1.2; at1ma 1.1993; peak_eco 1.3191; peak_normal 1.2848; peak_normal_zero 1.298; error_mv -0.689; worst_mv 1.05; settled_swing_mv 1.99; release_eco_mv 119.08; release_normal_mv 84.813; release_normal_zero_mv 97.954; release_peak_mv 119.08 |
+| regulate | ss_cold | vdd=1.95 | schematic | aa090a8 | level 1.2001..1.2005; top 1.2002..1.2007; bottom 1.1997..1.2004; at1ma 1.2002; peak_eco 1.3136; peak_normal 1.306; peak_normal_zero 1.4747; error_mv 0.164; worst_mv 0.455; settled_swing_mv 0.94; release_eco_mv 113.62; release_normal_mv 106.03; release_normal_zero_mv 274.66; release_peak_mv 274.66 (misses release_peak) |
+| regulate | ss_hot | vdd=1.45 | schematic | aa090a8 | level 1.1991..1.2004; top 1.1993..1.2004; bottom 1.1977..1.2004; at1ma 1.1998; peak_eco 1.3352; peak_normal 1.3208; peak_normal_zero 1.3255; error_mv -0.212; worst_mv 0.883; settled_swing_mv 1.662; release_eco_mv 135.24; release_normal_mv 120.79; release_normal_zero_mv 125.48; release_peak_mv 135.24 |
+| regulate | ss_hot | vdd=1.95 | schematic | aa090a8 | level 1.2001..1.2019; top 1.2003..1.202; bottom 1.1995..1.2019; at1ma 1.2003; peak_eco 1.3396; peak_normal 1.3385; peak_normal_zero 1.3329; error_mv 0.304; worst_mv 1.933; settled_swing_mv 2.499; release_eco_mv 139.64; release_normal_mv 138.53; release_normal_zero_mv 132.92; release_peak_mv 139.64 |
+| regulate | ff_cold | vdd=1.45 | schematic | aa090a8 | level 1.1994..1.2002; top 1.1995..1.2002; bottom 1.1986..1.2002; at1ma 1.1997; peak_eco 1.3216; peak_normal 1.3098; peak_normal_zero 1.3173; error_mv -0.315; worst_mv 0.609; settled_swing_mv 0.936; release_eco_mv 121.58; release_normal_mv 109.79; release_normal_zero_mv 117.31; release_peak_mv 121.58 |
+| regulate | ff_cold | vdd=1.95 | schematic | aa090a8 | level 1.2003..1.2007; top 1.2006..1.2012; bottom 1.1999..1.2007; at1ma 1.2004; peak_eco 1.3088; peak_normal 1.2882; peak_normal_zero 1.3206; error_mv 0.37; worst_mv 0.683; settled_swing_mv 1.341; release_eco_mv 108.81; release_normal_mv 88.169; release_normal_zero_mv 120.64; release_peak_mv 120.64 |
+| regulate | ff_hot | vdd=1.45 | schematic | aa090a8 | level 1.1966..1.201; top 1.197..1.2029; bottom 1.1965..1.2008; at1ma 1.2004; peak_eco 1.3439; peak_normal 1.3253; peak_normal_zero 1.3501; error_mv 0.447; worst_mv 3.41; settled_swing_mv 2.55; release_eco_mv 143.91; release_normal_mv 125.27; release_normal_zero_mv 150.08; release_peak_mv 150.08 |
+| regulate | ff_hot | vdd=1.95 | schematic | aa090a8 | level 1.1972..1.2049; top 1.1976..1.2059; bottom 1.197..1.2049; at1ma 1.2008; peak_eco 1.332; peak_normal 1.3499; peak_normal_zero 1.3597; error_mv 0.814; worst_mv 4.918; settled_swing_mv 6.521; release_eco_mv 132.03; release_normal_mv 149.9; release_normal_zero_mv 159.72; release_peak_mv 159.72 |
+| regulate | sf | vdd=1.45 | schematic | aa090a8 | level 1.1993..1.2001; top 1.1995..1.2001; bottom 1.1982..1.2001; at1ma 1.1996; peak_eco 1.3417; peak_normal 1.3233; peak_normal_zero 1.3416; error_mv -0.365; worst_mv 0.652; settled_swing_mv 1.241; release_eco_mv 141.71; release_normal_mv 123.33; release_normal_zero_mv 141.58; release_peak_mv 141.71 |
+| regulate | sf | vdd=1.95 | schematic | aa090a8 | level 1.2001..1.2006; top 1.2004..1.201; bottom 1.1998..1.2006; at1ma 1.2002; peak_eco 1.3348; peak_normal 1.3413; peak_normal_zero 1.3328; error_mv 0.197; worst_mv 0.559; settled_swing_mv 1.18; release_eco_mv 134.76; release_normal_mv 141.32; release_normal_zero_mv 132.75; release_peak_mv 141.32 |
+| regulate | fs | vdd=1.45 | schematic | aa090a8 | level 1.1997..1.2008; top 1.1997..1.2011; bottom 1.1993..1.2007; at1ma 1.2003; peak_eco 1.3464; peak_normal 1.3094; peak_normal_zero 1.3244; error_mv 0.303; worst_mv 0.839; settled_swing_mv 0.866; release_eco_mv 146.44; release_normal_mv 109.36; release_normal_zero_mv 124.36; release_peak_mv 146.44 |
+| regulate | fs | vdd=1.95 | schematic | aa090a8 | level 1.2005..1.2011; top 1.2007..1.2031; bottom 1.1999..1.201; at1ma 1.2009; peak_eco 1.3412; peak_normal 1.3418; peak_normal_zero 1.3318; error_mv 0.856; worst_mv 1.131; settled_swing_mv 3.237; release_eco_mv 141.22; release_normal_mv 141.78; release_normal_zero_mv 131.79; release_peak_mv 141.78 |
+| regulate | ss_passive_low | vdd=1.45 | schematic | aa090a8 | level 1.199..1.2001; top 1.1991..1.2002; bottom 1.1977..1.2001; at1ma 1.1995; peak_eco 1.339; peak_normal 1.3163; peak_normal_zero 1.3459; error_mv -0.472; worst_mv 1.027; settled_swing_mv 1.382; release_eco_mv 138.98; release_normal_mv 116.35; release_normal_zero_mv 145.92; release_peak_mv 145.92 |
+| regulate | ss_passive_low | vdd=1.95 | schematic | aa090a8 | level 1.2002..1.2006; top 1.2005..1.2014; bottom 1.1998..1.2006; at1ma 1.2003; peak_eco 1.3369; peak_normal 1.2944; peak_normal_zero 1.3283; error_mv 0.305; worst_mv 0.597; settled_swing_mv 1.552; release_eco_mv 136.9; release_normal_mv 94.437; release_normal_zero_mv 128.29; release_peak_mv 136.9 |
+| regulate | ff_passive_high | vdd=1.45 | schematic | aa090a8 | level 1.1995..1.2004; top 1.1996..1.2004; bottom 1.1993..1.2004; at1ma 1.2; peak_eco 1.3331; peak_normal 1.308; peak_normal_zero 1.3141; error_mv -0.007; worst_mv 0.483; settled_swing_mv 0.423; release_eco_mv 133.12; release_normal_mv 108.01; release_normal_zero_mv 114.11; release_peak_mv 133.12 |
+| regulate | ff_passive_high | vdd=1.95 | schematic | aa090a8 | level 1.2002..1.2007; top 1.2004..1.2019; bottom 1.2..1.2006; at1ma 1.2005; peak_eco 1.3273; peak_normal 1.3428; peak_normal_zero 1.3263; error_mv 0.465; worst_mv 0.72; settled_swing_mv 1.912; release_eco_mv 127.28; release_normal_mv 142.75; release_normal_zero_mv 126.33; release_peak_mv 142.75 |
+| ctrl_count | ss_cold | vdd=1.45 | schematic | aa090a8 | t_run 1.5028e-05; t_boost 0.00013503; t_ready 0.00025503; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
+| ctrl_count | ss_cold | vdd=1.95 | schematic | aa090a8 | t_run 1.5015e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
+| ctrl_count | ss_hot | vdd=1.45 | schematic | aa090a8 | t_run 1.5027e-05; t_boost 0.00013503; t_ready 0.00025503; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
+| ctrl_count | ss_hot | vdd=1.95 | schematic | aa090a8 | t_run 1.5017e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
+| ctrl_count | ff_cold | vdd=1.45 | schematic | aa090a8 | t_run 1.5023e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
+| ctrl_count | ff_cold | vdd=1.95 | schematic | aa090a8 | t_run 1.5013e-05; t_boost 0.00013501; t_ready 0.00025501; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
+| ctrl_count | ff_hot | vdd=1.45 | schematic | aa090a8 | t_run 1.5021e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
+| ctrl_count | ff_hot | vdd=1.95 | schematic | aa090a8 | t_run 1.5015e-05; t_boost 0.00013501; t_ready 0.00025501; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
+| ctrl_count | sf | vdd=1.45 | schematic | aa090a8 | t_run 1.5026e-05; t_boost 0.00013503; t_ready 0.00025503; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
+| ctrl_count | sf | vdd=1.95 | schematic | aa090a8 | t_run 1.5015e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
+| ctrl_count | fs | vdd=1.45 | schematic | aa090a8 | t_run 1.5023e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
+| ctrl_count | fs | vdd=1.95 | schematic | aa090a8 | t_run 1.5015e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
+| ctrl_count | ss_passive_low | vdd=1.45 | schematic | aa090a8 | t_run 1.5028e-05; t_boost 0.00013503; t_ready 0.00025503; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
+| ctrl_count | ss_passive_low | vdd=1.95 | schematic | aa090a8 | t_run 1.5016e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
+| ctrl_count | ff_passive_high | vdd=1.45 | schematic | aa090a8 | t_run 1.5022e-05; t_boost 0.00013502; t_ready 0.00025502; boost_start 1.45; boost_start_v 1.45; boost_periods 12; ready_periods 24 |
+| ctrl_count | ff_passive_high | vdd=1.95 | schematic | aa090a8 | t_run 1.5014e-05; t_boost 0.00013501; t_ready 0.00025501; boost_start 1.95; boost_start_v 1.95; boost_periods 12; ready_periods 24 |
+| overload | ss_cold | vdd=1.45 | schematic | aa090a8 | floor 0.034766..0.234; vfinal 1.1993..1.1995; peak 1.4351..1.447; level 0.7878..1.1995; normal_floor_v 0.034766; normal_final_v 1.1993; normal_overshoot_mv 235.81; normal_recovery_us 40; eco_floor_v 0.234; eco_final_v 1.1995; eco_overshoot_mv 247.5; eco_recovery_us 100; recovery_us 100 |
+| overload | ss_cold | vdd=1.95 | schematic | aa090a8 | floor 0.051815..0.25974; vfinal 1.2002..1.2002; peak 1.938..1.9456; level 0.94295..1.2003; normal_floor_v 0.051815; normal_final_v 1.2002; normal_overshoot_mv 737.81; normal_recovery_us 20; eco_floor_v 0.25974; eco_final_v 1.2003; eco_overshoot_mv 745.36; eco_recovery_us 80; recovery_us 80 |
+| overload | ss_hot | vdd=1.45 | schematic | aa090a8 | floor 0.020767..0.17982; vfinal 1.1998..1.1998; peak 1.433..1.4468; level 0.76853..1.1998; normal_floor_v 0.020767; normal_final_v 1.1998; normal_overshoot_mv 233.23; normal_recovery_us 30; eco_floor_v 0.17982; eco_final_v 1.1998; eco_overshoot_mv 246.99; eco_recovery_us 70; recovery_us 70 |
+| overload | ss_hot | vdd=1.95 | schematic | aa090a8 | floor 0.027201..0.20971; vfinal 1.2002..1.2003; peak 1.9364..1.9463; level 1.0294..1.2003; normal_floor_v 0.027201; normal_final_v 1.2003; normal_overshoot_mv 736.09; normal_recovery_us 20; eco_floor_v 0.20971; eco_final_v 1.2002; eco_overshoot_mv 746.09; eco_recovery_us 60; recovery_us 60 |
+| overload | ff_cold | vdd=1.45 | schematic | aa090a8 | floor 0.06274..0.37288; vfinal 1.1997..1.1999; peak 1.4366..1.446; level 1.0584..1.1999; normal_floor_v 0.06274; normal_final_v 1.1997; normal_overshoot_mv 236.96; normal_recovery_us 20; eco_floor_v 0.37288; eco_final_v 1.1999; eco_overshoot_mv 246.06; eco_recovery_us 60; recovery_us 60 |
+| overload | ff_cold | vdd=1.95 | schematic | aa090a8 | floor 0.080845..0.40276; vfinal 1.2004..1.2005; peak 1.8837..1.922; level 1.1086..1.2005; normal_floor_v 0.080844; normal_final_v 1.2004; normal_overshoot_mv 721.66; normal_recovery_us 10; eco_floor_v 0.40276; eco_final_v 1.2005; eco_overshoot_mv 683.18; eco_recovery_us 40; recovery_us 40 |
+| overload | ff_hot | vdd=1.45 | schematic | aa090a8 | floor 0.036519..0.29006; vfinal 1.1967..1.2004; peak 1.4342..1.4462; level 1.0168..1.2005; normal_floor_v 0.036519; normal_final_v 1.2005; normal_overshoot_mv 233.79; normal_recovery_us 20; eco_floor_v 0.29006; eco_final_v 1.1967; eco_overshoot_mv 249.52; eco_recovery_us 40; recovery_us 40 |
+| overload | ff_hot | vdd=1.95 | schematic | aa090a8 | floor 0.045609..0.31663; vfinal 1.1973..1.2008; peak 1.9294..1.9422; level 1.1074..1.2042; normal_floor_v 0.045609; normal_final_v 1.2008; normal_overshoot_mv 728.59; normal_recovery_us 10; eco_floor_v 0.31663; eco_final_v 1.1973; eco_overshoot_mv 744.9; eco_recovery_us 30; recovery_us 30 |
+| overload | sf | vdd=1.45 | schematic | aa090a8 | floor 0.03311..0.26037; vfinal 1.1996..1.1998; peak 1.4342..1.4465; level 0.72602..1.1998; normal_floor_v 0.03311; normal_final_v 1.1996; normal_overshoot_mv 234.52; normal_recovery_us 30; eco_floor_v 0.26037; eco_final_v 1.1998; eco_overshoot_mv 246.71; eco_recovery_us 70; recovery_us 70 |
+| overload | sf | vdd=1.95 | schematic | aa090a8 | floor 0.048766..0.3152; vfinal 1.2002..1.2003; peak 1.9369..1.9446; level 1.0297..1.2003; normal_floor_v 0.048766; normal_final_v 1.2002; normal_overshoot_mv 736.7; normal_recovery_us 20; eco_floor_v 0.3152; eco_final_v 1.2003; eco_overshoot_mv 744.32; eco_recovery_us 50; recovery_us 50 |
+| overload | fs | vdd=1.45 | schematic | aa090a8 | floor 0.036005..0.23635; vfinal 1.2002..1.2003; peak 1.4352..1.4467; level 0.95535..1.2003; normal_floor_v 0.036006; normal_final_v 1.2003; normal_overshoot_mv 234.87; normal_recovery_us 20; eco_floor_v 0.23635; eco_final_v 1.2002; eco_overshoot_mv 246.5; eco_recovery_us 60; recovery_us 60 |
+| overload | fs | vdd=1.95 | schematic | aa090a8 | floor 0.042745..0.25818; vfinal 1.2006..1.2009; peak 1.9367..1.9454; level 1.0872..1.2009; normal_floor_v 0.042745; normal_final_v 1.2009; normal_overshoot_mv 735.86; normal_recovery_us 20; eco_floor_v 0.25818; eco_final_v 1.2006; eco_overshoot_mv 744.8; eco_recovery_us 40; recovery_us 40 |
+| overload | ss_passive_low | vdd=1.45 | schematic | aa090a8 | floor 0.026101..0.20248; vfinal 1.1995..1.1998; peak 1.434..1.4471; level 0.84497..1.1998; normal_floor_v 0.026101; normal_final_v 1.1995; normal_overshoot_mv 234.45; normal_recovery_us 20; eco_floor_v 0.20248; eco_final_v 1.1998; eco_overshoot_mv 247.28; eco_recovery_us 40; recovery_us 40 |
+| overload | ss_passive_low | vdd=1.95 | schematic | aa090a8 | floor 0.035143..0.22365; vfinal 1.2003..1.2004; peak 1.9313..1.9458; level 1.0503..1.2004; normal_floor_v 0.035143; normal_final_v 1.2003; normal_overshoot_mv 731.03; normal_recovery_us 10; eco_floor_v 0.22365; eco_final_v 1.2004; eco_overshoot_mv 745.42; eco_recovery_us 30; recovery_us 30 |
+| overload | ff_passive_high | vdd=1.45 | schematic | aa090a8 | floor 0.057257..0.35828; vfinal 1.2..1.2; peak 1.4357..1.4459; level 0.99916..1.2; normal_floor_v 0.057257; normal_final_v 1.2; normal_overshoot_mv 235.68; normal_recovery_us 30; eco_floor_v 0.35828; eco_final_v 1.2; eco_overshoot_mv 245.89; eco_recovery_us 80; recovery_us 80 |
+| overload | ff_passive_high | vdd=1.95 | schematic | aa090a8 | floor 0.07457..0.39137; vfinal 1.2003..1.2005; peak 1.936..1.9426; level 1.0357..1.2005; normal_floor_v 0.07457; normal_final_v 1.2005; normal_overshoot_mv 735.56; normal_recovery_us 20; eco_floor_v 0.39137; eco_final_v 1.2004; eco_overshoot_mv 742.3; eco_recovery_us 60; recovery_us 60 |
