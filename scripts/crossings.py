@@ -66,7 +66,9 @@ def run(bench, corner, out):
     expected = 1
     for values in at.values():
         expected *= len(values)
-    if done.returncode != 0 or len(rows) != expected:
+    # signoff sim exits non-zero when a figure misses its row, which the table marks itself
+    missed = re.search(r"^row \w+, missed", done.stdout, re.M)
+    if len(rows) != expected or (done.returncode != 0 and not missed):
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
         rows.append(("", {"error": " / ".join(tail) or f"exit {done.returncode}"}))
     return bench, corner, rows
