@@ -23,8 +23,8 @@ README's results table, with the run that made them.
        poles sit in the right half-plane at every load.
      - blocks every transient row
      - A grounded Cx at X with a series damping resistor Rx turns the local loop back
-       into one integrator. Rx is switched to a fifth in normal range, where G2 is
-       largest.
+       into one integrator. In normal range, where G2 is largest, Rx drops to 10 kOhm
+       and an NMOS gated by X lowers it further as the load grows.
      - loop bench, CMP break (pm_eco_cmp_deg, pm_normal_cmp_deg, zeta_local_eco,
        zeta_local_normal)
    * - R2
@@ -222,10 +222,15 @@ README's results table, with the run that made them.
    * - R29
      - With the drawn amplifier extracted, the local loop through Cc kept a flat gain of about Rx times the driver's gain above Cx's corner and crossed near 10 MHz at 3 mA, among the amplifier's wiring poles: 2.9 deg at tt. (clean-clone CI run of 600fa75)
      - blocks (normal range rings at full load)
-     - Rx back to 34 kOhm in eco and 4.8 kOhm in normal (doc/failures/ea-layout-local-loop.md).
+     - Rx back to 34 kOhm in eco (doc/failures/ea-layout-local-loop.md); in normal, the load-tracking Rx of R31.
      - loop bench at every corner, ripple_normal, regulate
    * - R30
      - At ss_cold and 1.45 V the amplifier's mirror legs sat at the edge of triode, so the PMOS cascodes' mismatch reached X unchopped: output_error -6.17 mV. (clean-clone CI run of 600fa75)
      - blocks (output error)
      - Replica segments 8% longer (doc/failures/ea-mirror-headroom.md). A headroom that follows the legs' saturation voltage is still open for ea_offset.
      - error and ea_offset at every corner
+   * - R31
+     - At 3 mA, ss_cold and 1.95 V the local loop through Cc had 38.7 deg: out of dropout, G2 Rx is largest. (loop bench at both ends of the rail, c0f18ac)
+     - blocks pm_normal
+     - Normal Rx follows the load through an NMOS gated by X (doc/failures/ea-local-loop-top-of-rail.md).
+     - loop bench at 1.45 and 1.95 V; crossing ss_room

@@ -6,17 +6,19 @@ import sys
 
 import klayout.db as db
 
-from sky130_draw import Cell, res_poly, nfet, tap_ring, mim_array, via_stack
+from sky130_draw import Cell, cut_array, res_poly, nfet, tap_ring, mim_array, via_stack, Rect
 
 # divider: twenty 50 kOhm res_xhigh_po segments, one dummy at each end
 SEG_W = 5.73
 SEG_L = 141.76
 SEG_PITCH = SEG_W + 1.5
 
-# damping resistor Rx in res_high_po, four in series plus the switched normal leg
+# damping resistor Rx in res_high_po, four in series plus the switched normal leg, which is
+# narrower so that 14 kOhm fits the strips' length
 RX_W = 1.41
 RX_L = 36.29
-RXN_L = 23.5
+RXN_W = 0.69
+RXN_L = 29.0
 RX_PITCH = RX_W + 2.0
 
 # MIM unit, 30 um square, 2 um between plates
@@ -97,9 +99,9 @@ def draw():
     rx_heads = []
     rx_names = ["rxn1", "rx1", "rx2", "rx3", "rx4"]
     for j, name in enumerate(rx_names):
-        length = RXN_L if name == "rxn1" else RX_L
+        width, length = (RXN_W, RXN_L) if name == "rxn1" else (RX_W, RX_L)
         cx = rx0 + j * RX_PITCH
-        rx_heads.append(res_poly(top, "high", cx, rx_bottom + length / 2, RX_W, length))
+        rx_heads.append(res_poly(top, "high", cx, rx_bottom + length / 2, width, length))
     top.marker_box("high", rx0 - RX_W / 2, rx_bottom - 2.1, rx0 + 4 * RX_PITCH + RX_W / 2, rx_bottom + RX_L + 2.1)
 
     def bar(h1, h2, end):
@@ -117,6 +119,33 @@ def draw():
     sw = nfet(top, switch_x, switch_y, 4.0, 0.15)
     top.box("met1", switch_x + 0.105, switch_y - 0.5, switch_x + 2.4, switch_y + 0.5)
     top.box("met1", switch_x + 1.9, switch_y - 0.5, switch_x + 2.4, rx_bottom - 1.0)
+
+    # load-tracking leg above the Rx strips, m on its left, rxn on its right, X on its gate
+    track_x = rx0 + 9.0
+    track_y = rx_bottom + RX_L + 9.0
+    tracker = nfet(top, track_x, track_y, 4.0, 0.5)
+    m_strip_x = rx_heads[1]["top"].center_x
+    top.box("met1", m_strip_x - 0.5, track_y - 0.5, tracker["source"].right, track_y + 0.5)
+    via_stack(top, m_strip_x, track_y, "met1", "met3", 1.0)
+
+    # rxn climbs on metal 2 from the switch drain
+    rxn_x = track_x + 1.4
+    rxn_y = rx_bottom - 5.0
+    via_stack(top, rxn_x, track_y, "met1", "met2", 0.6)
+    top.box("met2", rxn_x - 0.3, rxn_y - 0.3, rxn_x + 0.3, track_y + 0.3)
+    top.box("met2", switch_x + 2.15, rxn_y - 0.3, rxn_x + 0.3, rxn_y + 0.3)
+    via_stack(top, switch_x + 2.15, rxn_y, "met1", "met2", 0.5)
+
+    # a p-tap below it, strapped to Rx's grounded end, for latch-up
+    tap_y = track_y - 3.2
+    tap = Rect(track_x - 0.4, tap_y - 0.4, track_x + 0.4, tap_y + 0.4)
+    top.box("tap", tap.left, tap.bottom, tap.right, tap.top)
+    top.box("psdm", tap.left - 0.125, tap.bottom - 0.125, tap.right + 0.125, tap.top + 0.125)
+    top.box("li", tap.left, tap.bottom, tap.right, tap.top)
+    cut_array(top, "licon", Rect(tap.left + 0.12, tap.bottom + 0.12, tap.right - 0.12, tap.top - 0.12), 0.17, 0.17)
+    cut_array(top, "mcon", Rect(tap.left + 0.12, tap.bottom + 0.12, tap.right - 0.12, tap.top - 0.12), 0.17, 0.19)
+    ground = rx_heads[4]["top"]
+    top.box("met1", tap.left, tap.bottom, ground.center_x, tap.top)
 
     # guard ring, the only substrate tie
     ring_bottom = switch_y - 5.0
@@ -187,6 +216,13 @@ def draw():
     mx = m_head.center_x
     top.box("met3", mx - 1.5, m_head.bottom, mx + 1.5, cap_y0 + 2.0)
     via_stack(top, mx, m_head.center_y, "met1", "met3", 1.0)
+
+    # the tracking leg's gate drops from a Cx top plate on metal 4
+    gate = tracker["gate"]
+    gate_y = track_y + 3.6
+    top.box("met1", track_x - 0.145, gate.bottom, track_x + 0.145, gate_y)
+    via_stack(top, track_x, gate_y, "met1", "met4", 1.0)
+    top.box("met4", track_x - 0.5, gate_y - 0.5, track_x + 0.5, cap_y0 + 2.0)
 
     # Cc top plate is CMP
     cmp_plate = plates["cc"]["top"]

@@ -71,8 +71,15 @@ XRX1 m rx1 VSS sky130_fd_pr__res_high_po w=1.41 l=36.29
 XRX2 rx1 rx2 VSS sky130_fd_pr__res_high_po w=1.41 l=36.29
 XRX3 rx2 rx3 VSS sky130_fd_pr__res_high_po w=1.41 l=36.29
 XRX4 rx3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=36.29
-* normal leg, 5.5 kOhm plus the switch, brings Rx to 4.8 kOhm
-XRXN1 m rxn VSS sky130_fd_pr__res_high_po w=1.41 l=23.5  $ 9 kOhm left 3 deg at the CMP break at 3 mA, drawn amplifier
+* normal leg, 14 kOhm, brings Rx to 10 kOhm at light load
+* At full load the local loop's flat gain is G2 times Rx, and G2 grows with the load, so a
+* fixed leg cannot serve both ends: 4.8 kOhm left 38.7 deg at 3 mA, ss_cold and 1.95 V, and
+* less Rx took 100 uA below 51 deg (doc/failures/ea-local-loop-top-of-rail.md).
+XRXN1 m rxn VSS sky130_fd_pr__res_high_po w=0.69 l=29
+* load-tracking leg
+* Gate on X, so its overdrive is the driver's and its conductance follows G2 in strong
+* inversion, at any corner. Off at light load. It carries no DC, since m sits at VSS.
+XMRT m X rxn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ driver's length, Rx about 2 kOhm at 3 mA
 XMRX rxn normal VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ on in normal, small against the leg
 
 * Cout, 55 units (100 pF, the specified on-chip output capacitor)

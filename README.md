@@ -22,8 +22,9 @@ clock come from outside.
 
 The amplifier compares half of VOUT with VREF and drives an NMOS stage whose diode-connected
 PMOS load mirrors 25 times into the pfet_01v8 pass device. Cc from VOUT into the amplifier's
-cascode node CMP sets the crossover, and a grounded Cx with a range-switched series Rx at X
-damps the local loop that Cc closes. The logic holds the bias at normal strength for 12 clock
+cascode node CMP sets the crossover, and a grounded Cx with a series Rx at X damps the local
+loop that Cc closes. Rx is switched with the range, and in normal range an NMOS whose gate is
+on X lowers it as the load grows. The logic holds the bias at normal strength for 12 clock
 periods after the bias runs, so eco start-up is fast, and raises READY after 24.
 
 ## Results
@@ -224,7 +225,7 @@ their row, and the sinks and mirror legs are interdigitated with dummies. Every 
 rises on metal 1 into a channel above its row, and nets that leave the row climb metal 3
 spines, with grounded shields between each side-a net and its side-b partner. The divider is
 twenty equal res_xhigh_po segments interdigitated with a dummy at each end, inside one guard
-ring with Rx and its switch, below the Cx, Cout and Cc MIM arrays. `make plots` renders both.
+ring with Rx, its switch and its load-tracking NMOS, below the Cx, Cout and Cc MIM arrays. `make plots` renders both.
 
 ## Pins
 

@@ -10,7 +10,8 @@ A chopper-stabilized folded-cascode amplifier (aurel_ea) compares half of VOUT w
 output X drives an NMOS stage whose diode-connected PMOS load mirrors 25 times into the
 pfet_01v8 pass device (aurel_drv). The divider block (aurel_fb) holds the two 500 kOhm
 res_xhigh_po legs, Cc (14.6 pF) from VOUT into the amplifier's cascode node CMP, Cx (20 pF)
-at X behind a damping resistor Rx of 34 kOhm in eco and 4.8 kOhm in normal, and the 100 pF
+at X behind a damping resistor Rx (34 kOhm in eco, 10 kOhm in normal at light load and about
+2 kOhm at 3 mA), and the 100 pF
 output capacitor. The bias block (aurel_bias) scales every current in the amplifier with
 RANGE, aurel_clk makes the non-overlapping chopper phases, and the start-up logic (aurel_ctrl)
 counts CLK periods to end the start-up boost and to raise READY.
@@ -45,8 +46,8 @@ rose after 255.0 us.
 
 In eco the bias currents are a fifth of normal's, the amplifier's sinks and mirror run on one
 leg of five, and the output sees only the divider's 1.2 uA as its own load. In normal every
-leg is switched in, Rx drops to 4.8 kOhm and
-a 10 uA bleeder is added at VOUT. The loop crosses over at about 9 kHz in eco and 40 kHz in
+leg is switched in, Rx drops to 10 kOhm and an NMOS across its normal leg, whose gate is on X,
+takes it lower as the load grows, and a 10 uA bleeder is added at VOUT. The loop crosses over at about 9 kHz in eco and 40 kHz in
 normal at tt (the loop plots below).
 
 The chopper swaps the amplifier's inputs, its folding nodes and its mirror at every CLK edge,

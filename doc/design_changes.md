@@ -50,10 +50,14 @@ run that forced it.
 
 ## Divider and compensation (aurel_fb)
 
-- Rx is back near the plan's 30 kOhm in eco and a fifth of it in normal (34 and 4.8 kOhm),
-  from the first cut's 46 and 9 kOhm. Above Cx's corner the local loop through Cc has a flat
-  gain of about Rx times the driver's gain, and with the drawn amplifier's wiring capacitance
-  the larger values left 3 degrees at 3 mA.
+- Rx is back near the plan's 30 kOhm in eco (34 kOhm, from the first cut's 46). Above Cx's
+  corner the local loop through Cc has a flat gain of about Rx times G2, and with the drawn
+  amplifier's wiring capacitance the larger values left 3 degrees at 3 mA.
+- In normal range Rx follows the load. A 14 kOhm leg brings it to 10 kOhm at light load, and
+  an nfet_01v8 across that leg, with its gate on X and the driver's length, conducts as the
+  driver's overdrive grows, so Rx times G2 stays about constant up to 3 mA. A fixed normal Rx
+  of 4.8 kOhm left 38.7 degrees at 3 mA at ss_cold and 1.95 V, and a smaller one took 100 uA
+  below 51 degrees (doc/failures/ea-local-loop-top-of-rail.md).
 
 ## Benches
 
