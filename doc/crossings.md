@@ -8,7 +8,7 @@ range on the schematics. The loop runs at ss, 27 C and 1.95 V in both chopper ph
 aurel_ea and aurel_fb extracted, as in the sign-off. A figure that a row of the sign-off
 names is marked where it misses that row's limit.
 
-Runs without a value or with a missed row: 3.
+Runs without a value or with a missed row: 1.
 
 | Bench | Corner | Conditions | Netlist | Commit | Figures |
 |---|---|---|---|---|---|
@@ -140,5 +140,5 @@ Runs without a value or with a missed row: 3.
 | overload | ss_passive_low | vdd=1.95 | schematic | aa090a8 | floor 0.035143..0.22365; vfinal 1.2003..1.2004; peak 1.9313..1.9458; level 1.0503..1.2004; normal_floor_v 0.035143; normal_final_v 1.2003; normal_overshoot_mv 731.03; normal_recovery_us 10; eco_floor_v 0.22365; eco_final_v 1.2004; eco_overshoot_mv 745.42; eco_recovery_us 30; recovery_us 30 |
 | overload | ff_passive_high | vdd=1.45 | schematic | aa090a8 | floor 0.057257..0.35828; vfinal 1.2..1.2; peak 1.4357..1.4459; level 0.99916..1.2; normal_floor_v 0.057257; normal_final_v 1.2; normal_overshoot_mv 235.68; normal_recovery_us 30; eco_floor_v 0.35828; eco_final_v 1.2; eco_overshoot_mv 245.89; eco_recovery_us 80; recovery_us 80 |
 | overload | ff_passive_high | vdd=1.95 | schematic | aa090a8 | floor 0.07457..0.39137; vfinal 1.2003..1.2005; peak 1.936..1.9426; level 1.0357..1.2005; normal_floor_v 0.07457; normal_final_v 1.2005; normal_overshoot_mv 735.56; normal_recovery_us 20; eco_floor_v 0.39137; eco_final_v 1.2004; eco_overshoot_mv 742.3; eco_recovery_us 60; recovery_us 60 |
-| loop | ss_room | phase=0.0 vdd=1.95 | extracted ea, fb | 68ea853 | vout_op_min_v 1.2; vout_op_max_v 1.2003; pm_eco_deg 47.7; pm_eco_fb_deg 89.6; pm_eco_cmp_deg 47.7; zeta_local_eco 0.477; fc_eco_max_hz 8189; pm_normal_deg 40.13 (misses pm_normal); pm_normal_fb_deg 82.84; pm_normal_cmp_deg 40.13; zeta_local_normal 0.4013; fc_normal_max_hz 36460 |
-| loop | ss_room | phase=1.0 vdd=1.95 | extracted ea, fb | 68ea853 | vout_op_min_v 1.2; vout_op_max_v 1.2003; pm_eco_deg 46.26; pm_eco_fb_deg 89.57; pm_eco_cmp_deg 46.26; zeta_local_eco 0.4626; fc_eco_max_hz 8189; pm_normal_deg 41.35 (misses pm_normal); pm_normal_fb_deg 82.72; pm_normal_cmp_deg 41.35; zeta_local_normal 0.4135; fc_normal_max_hz 36450 |
+| loop | ss_room | phase=0.0 vdd=1.95 | extracted ea, fb | 165f09a | vout_op_min_v 1.2; vout_op_max_v 1.2003; pm_eco_deg 47.38; pm_eco_fb_deg 89.59; pm_eco_cmp_deg 47.38; zeta_local_eco 0.4738; fc_eco_max_hz 8188; pm_normal_deg 64.14; pm_normal_fb_deg 82.96; pm_normal_cmp_deg 64.14; zeta_local_normal 0.6414; fc_normal_max_hz 36380 |
+| loop | ss_room | phase=1.0 vdd=1.95 | extracted ea, fb | 165f09a | vout_op_min_v 1.2; vout_op_max_v 1.2003; pm_eco_deg 45.95; pm_eco_fb_deg 89.57; pm_eco_cmp_deg 45.95; zeta_local_eco 0.4595; fc_eco_max_hz 8188; pm_normal_deg 63.85; pm_normal_fb_deg 82.84; pm_normal_cmp_deg 63.85; zeta_local_normal 0.6385; fc_normal_max_hz 36370 |
