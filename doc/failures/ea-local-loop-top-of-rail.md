@@ -48,7 +48,11 @@ is then 34 kOhm); w=6 with the 14 kOhm leg 55.3 deg.
 With the device drawn in aurel_fb and extracted, the loop bench with 300 uA and 2 mA added to
 its loads (a copy outside the project) read pm_normal 56.82 deg at worst (ff_hot, 1.95 V,
 100 uA, phase B), 65.0 deg at ss_cold and 1.95 V, and 58.9 to 59.7 deg at 300 uA at ff_hot.
-pm_eco read 47.71 deg at worst (ss_cold, 1.95 V, 200 uA), as before.
+pm_eco read 47.71 deg at worst (ss_cold, 1.95 V, 200 uA, phase B), against 48.02 deg before.
+The same eco AC deck reads 47.85 deg with the tracking device taken out of the extracted netlist,
+so the device and the longer leg that hang on m in eco cost about 0.3 deg there. The crossing at
+ss, 27 C and 1.95 V (`make crossings CROSSINGS=loop` on 165f09a) read pm_normal 64.14 and 63.85
+deg and pm_eco 47.38 and 45.95 deg, against 47.70 and 46.26 deg before.
 
 The device alone, at the levels of X that this run settled at with 3 mA at 1.95 V, is 2.7, 2.1
 and 3.4 kOhm at tt, ss_cold and ff_hot, and 26 to 55 kOhm at 100 uA, so the normal Rx is
