@@ -73,7 +73,7 @@ demo: all deps
 
 # datasheet plots from runs of their own at tt, tables and sample plots from a sign-off run
 # ripple runs once without mismatch here, since its row's 30 samples take half an hour on
-# one core, and loop runs in phase A alone, the phase that the plots show.
+# one core, and loop runs in phase A alone at 1.8 V, the case that the plots show.
 SIGNOFF_RUN ?= build/signoff
 SIGNOFF_SOURCE ?= the sign-off run in $(SIGNOFF_RUN)
 DATASHEET_RUNS := build/datasheet
@@ -87,7 +87,7 @@ datasheet: all deps plots
 		signoff sim $(CONFIG) $$bench --corner tt -j 1 --out $(DATASHEET_RUNS)/$$bench || exit 1; \
 	done
 	signoff sim bench/datasheet.toml loadstep_none --corner tt -j 1 --out $(DATASHEET_RUNS)/loadstep_none
-	signoff sim $(CONFIG) loop --corner tt --at phase=0 -j 1 --out $(DATASHEET_RUNS)/loop
+	signoff sim $(CONFIG) loop --corner tt --at phase=0 --at vdd=1.8 -j 1 --out $(DATASHEET_RUNS)/loop
 	signoff sim $(CONFIG) ripple --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/ripple
 	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS) $(SIGNOFF_RUN)/aurel doc --signoff-source "$(SIGNOFF_SOURCE)" \
 		--noise $(SIGNOFF_RUN)/aurel/spec/model/$(NOISE_RUN)/noise_density.csv

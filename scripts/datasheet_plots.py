@@ -269,7 +269,7 @@ def main(argv=None):
         held = sorted(bench["loop"].glob("tt_phase_0*"))
         if len(held) != 1:
             raise PlotError(f"{bench['loop']} needs one run at tt in phase A, found {len(held)}")
-        loop = footer(args.runs / "loop", "loop", "tt phase=0")
+        loop = footer(args.runs / "loop", "loop", "tt phase=0 vdd=1.8")
         plot_loop(held[0], "eco", ECO_LOADS, args.out / "datasheet_loop_eco.png", loop)
         plot_loop(held[0], "normal", NORMAL_LOADS, args.out / "datasheet_loop_normal.png", loop)
         ripple = footer(args.runs / "ripple", "ripple") + f"\nsamples from {args.signoff_source}"
