@@ -1,4 +1,4 @@
-* AUREL start-up from enable, eco range
+* AUREL start-up from enable, eco range, no load
 .include bench/regulator.inc
 .param ctrl_ready=0
 VIN vin 0 {vdd}
@@ -9,10 +9,17 @@ VRANGE range_src 0 0
 
 .control
 set num_threads=1
-set xtrtol=7
-set tmax = 200n
+* The first rise after EN overshoots before the loop takes over, and at ngspice's trtol of 7
+* the time step outran that peak: 40.4 mV at ff_hot with a 200 ns step, against 101.4 mV at
+* trtol 1, reltol 1e-4 and 100 ns (doc/convergence.md).
+set xtrtol=1
+set tmax = 100n
 if $?halfstep
-  set tmax = 100n
+  set tmax = 50n
+end
+option reltol=1e-4
+if $?tightreltol
+  option reltol=1e-5
 end
 save v(vout) v(ready) v(vin)
 tran 50n 360u 0 $tmax

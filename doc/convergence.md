@@ -1,9 +1,9 @@
 # Convergence and settling of the chopped benches
 
 Every figure here is from the schematic. The row benches run the logic as XSPICE gates with
-`set xtrtol=7`. error, error_held, dropout, startup and supply run at ngspice's default
-tolerances with a 200 ns maximum step, and ripple, loadstep and regulate at reltol 1e-4 with a 100 ns
-step. We check each bench once at tt and at ss_cold against two tighter runs: reltol ten
+`set xtrtol=7`, except startup, which sets trtol to 1. error, error_held, dropout and supply
+run at ngspice's default tolerances with a 200 ns maximum step, and ripple, loadstep,
+regulate and startup at reltol 1e-4 with a 100 ns step. We check each bench once at tt and at ss_cold against two tighter runs: reltol ten
 times tighter, and separately a halved maximum step. A bench counts as converged when each
 of the two moves every figure by less than a tenth of its margin to the limit. Benches with
 mismatch rows use their first two samples, and error_held, which has no limit, is held to a
@@ -216,6 +216,23 @@ Fifth round, ea_offset alone after its window moved to 160 to 180 us (extracted 
 | ea_offset | ss_cold | offset_mv sample 2 | 1e-3 | -0.8197 | -0.7969 (+0.0228) | -0.8196 (+0.0001) | 0.05 | yes |
 
 drift_uv, the move between the last two 20 us windows, stayed within 14 uV in these twelve runs.
+
+Sixth round, startup after its overshoot at ff_hot was found unconverged. The first rise after
+EN peaks about 6 us after EN, and at trtol 7 with a 200 ns step the run stepped over that peak.
+The deck now runs at trtol 1 (`set xtrtol=1`), reltol 1e-4 and a 100 ns step, and was checked
+at all three corners with the deck as it is now, on 165f09a with aurel_ea and aurel_fb extracted (runs in /tmp/runs/su_aurel,
+su_halfstep and su_reltol). At ff_hot the old settings read 40.38 mV, trtol 1 with a 100 ns step
+at the default reltol 96.48 mV, and trtol 1 with a 50 ns step 99.53 mV. The overshoot misses the
+project's 60 mV at ff_hot, so its margin is taken against that limit.
+
+| Bench | Corner | Figure | reltol | As set | reltol tighter | Half step | Tenth of margin | Converged |
+|---|---|---|---|---|---|---|---|---|
+| startup | tt | overshoot_mv | 1e-4 | 19.52 | 19.53 (+0.001) | 19.52 (+0) | 4.05 | yes |
+| startup | tt | startup_us | 1e-4 | 45.30 | 45.30 (-0.003) | 45.30 (-0.001) | 15.5 | yes |
+| startup | ss_cold | overshoot_mv | 1e-4 | 9.786 | 9.785 (-0.001) | 9.786 (+0) | 5.02 | yes |
+| startup | ss_cold | startup_us | 1e-4 | 66.23 | 66.23 (+0.001) | 66.23 (+0.001) | 13.4 | yes |
+| startup | ff_hot | overshoot_mv | 1e-4 | 101.38 | 101.55 (+0.17) | 101.33 (-0.05) | 4.14 | yes |
+| startup | ff_hot | startup_us | 1e-4 | 39.97 | 39.97 (+0) | 39.97 (+0) | 16.0 | yes |
 
 ## Time points at a clock edge
 

@@ -41,8 +41,17 @@ driver are held off and the pass gate sits at VIN, so VOUT is never charged with
 of control. The logic releases its reset on bias_ok through a two-flop synchroniser clocked by
 the chopper clock. It then holds the bias at normal strength (boost) for 12 clock periods, so
 an eco start-up runs at the normal range's currents and crossover, and raises READY after 24
-periods. In the start-up run at tt below, VOUT was within 1% 45.6 us after EN and READY
-rose after 255.0 us.
+periods. In the start-up run at tt below, at no load, VOUT was within 1% 45.3 us after EN and
+READY rose after 255.0 us.
+
+The start-up rows are read at no load. With 200 uA (6 kOhm at VOUT) VOUT was within 1% 135.2 us
+after EN at tt and ss_cold and 140.1 us at ff_hot, still inside 200 us, because it leaves the 1%
+band for a moment when boost ends (16 mV for 0.15 us at ss_cold) and, at ff_hot, at the clock
+edges while boost is on. READY still rose at least 114.9 us after that. At ff_hot the first rise
+after EN overshoots before the loop takes over, by 101.4 mV at no load against the project's
+60 mV, and the peak depends on when EN rises within a clock period: 75.3, 96.0 and 65.1 mV for
+EN at 12.5, 15 and 17.5 us instead of 10 us. These loaded and shifted runs are copies of the
+startup bench outside the project, on 165f09a with aurel_ea and aurel_fb extracted.
 
 In eco the bias currents are a fifth of normal's, the amplifier's sinks and mirror run on one
 leg of five, and the output sees only the divider's 1.2 uA as its own load. In normal every
@@ -281,7 +290,7 @@ been simulated.
 ### READY
 
 READY is timed, not sensed. It rises 24 clock periods after the synchroniser releases, and the
-start-up row guarantees that VOUT is within 1% by then. The ctrl_count bench reads 12 periods
+start-up row guarantees that VOUT is within 1% by then at no load (with 200 uA see Operation). The ctrl_count bench reads 12 periods
 to the end of boost and 24 to READY at every corner, and in the start-up run at tt READY rose
 209.3 us after VOUT was within 1%. READY falls whenever bias_ok falls, which happens with EN
 low, with VIN below about 1.25 V or with VREF below about 0.5 V. In the supply bench READY
