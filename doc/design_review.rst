@@ -234,3 +234,8 @@ README's results table, with the run that made them.
      - blocks pm_normal
      - Normal Rx follows the load through an NMOS gated by X (doc/failures/ea-local-loop-top-of-rail.md).
      - loop bench at 1.45 and 1.95 V; crossing ss_room
+   * - R32
+     - Start-up overshoot at ff_hot read 49 mV at trtol 7 and a 200 ns step, where the first rise after EN peaks; converged it is 101.4 mV. (startup bench, 165f09a)
+     - misleads the datasheet
+     - startup runs at trtol 1, reltol 1e-4 and 100 ns; the row is pending.
+     - startup at every corner; doc/convergence.md, sixth round

@@ -101,9 +101,11 @@ tt on one core after `make all` (`time make datasheet` on 85f49a8), where its la
 on the logic benches' run folders; scripts/datasheet.py was fixed and run alone after it.
 
 What chopping buys, held against chopped output error at each corner and supply, is in
-doc/chopping.md. Figures at the corner crossings are in doc/crossings.md, from `make crossings`
-on aa090a8 with every block from its schematic; it has not been rerun since. The convergence of
-every chopped bench is in doc/convergence.md.
+doc/chopping.md. Figures at the corner crossings are in doc/crossings.md, from `make crossings`.
+Its block benches, regulate and overload ran on aa090a8 with every block from its schematic and
+have not been rerun since. Its loop rows, at ss, 27 C and 1.95 V with aurel_ea and aurel_fb
+extracted, ran on 165f09a (`make crossings CROSSINGS=loop`). The convergence of every chopped
+bench is in doc/convergence.md.
 
 ![start-up and load step at tt](doc/demo_tt.png)
 
