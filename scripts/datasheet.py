@@ -156,16 +156,20 @@ def short(value):
 def place(where):
     """The corner and conditions of a value, as 'ff_hot, 1.95 V' or 'tt, phase B'."""
     words = where.split(",")[0].split()
-    shown = [words[0]] if words else []
+    shown = words[:1]
+    plain = False
     for word in words[1:]:
-        name, _, value = word.partition("=")
+        name, equals, value = word.partition("=")
         if name == "vdd":
             shown.append(f"{float(value):g} V")
         elif name == "phase":
             shown.append("phase " + "AB"[int(float(value))])
+        elif plain:
+            shown[-1] += " " + word
         else:
             shown.append(word)
-    return ", ".join([" ".join(shown[:1])] + [" ".join(shown[1:])] * (len(shown) > 1))
+        plain = not equals
+    return ", ".join(shown)
 
 
 def escaped(text):

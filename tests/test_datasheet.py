@@ -152,6 +152,8 @@ def test_places_read_as_corner_and_conditions():
     assert datasheet.place("tt phase=0.0") == "tt, phase A"
     assert datasheet.place("ff_hot sample 9") == "ff_hot, sample 9"
     assert datasheet.place("tt") == "tt"
+    assert datasheet.place("ss_cold phase=1 vdd=1.95") == "ss_cold, phase B, 1.95 V"
+    assert datasheet.place("ss_cold vdd=1.95 phase=0") == "ss_cold, 1.95 V, phase A"
 
 
 def test_logic_benches_are_labelled_and_must_have_run(tmp_path):
