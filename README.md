@@ -92,7 +92,7 @@ run, with aurel_ea and aurel_fb extracted (the model fault's figure is the model
 |---|---|---|---|
 | tests/faults/bias_startup_gate.patch (circuit) | the bias start-up injector's gate tied to VSS | bias_start | 194.9 us at tt against 50 |
 | tests/faults/sink_resistor_length.patch (circuit) | one folding-sink resistor drawn at the mirror legs' length | ripple_model | 39.81 mV at ff_hot against 15 |
-| tests/faults/fb_short_segment.patch (layout, aurel_fb) | one divider segment drawn short | divider_error | -7.50 mV at ss_cold against -2 |
+| tests/faults/fb_short_segment.patch (layout, aurel_fb) | one divider segment drawn short | divider_error | -7.21 mV at tt against -2 |
 | tests/faults/ctrl_ready_early.patch (logic) | READY's compare one count early | ctrl_bench | 346 failures against 0 |
 
 The datasheet is doc/datasheet.md, and `make datasheet` remakes its plots and tables from a
@@ -205,15 +205,14 @@ The noise misses the stretch row's 60 uV. The amplifier's white noise referred t
 about 450 nV/rtHz at tt, and the resistor noise that the bench adds is about 8 uV of the 133 uV
 of sample 1 (doc/failures/model-noise-eco.md).
 
-In the clean-clone .ci/run of commit cd2822f the model bench ran 30 samples at tt and once at
-each corner. model_agreement read at most 0.044 mV (tt, sample 17), ripple_model at most
+In the clean-clone .ci/run of commit d76f7aa the model bench ran 30 samples at tt and once at
+each corner. model_agreement read at most 0.046 mV (tt, sample 17), ripple_model at most
 0.001 mV with no mismatch, and the noise 136.2 to 147.5 uV at the three corners (model, an
-estimate from .noise, extracted amplifier and divider). The run before it, of b047d85, lost 5
-of the 30 tt samples: their eco start-up (bench/model_noise_start.sp) took its operating point
-with the divider free, the res_xhigh_po bodies ran off to thousands of volts, and the
-transient stopped at 1.1 us. The deck now holds the divider at its off level through the
-operating point with bench/divider_off.inc, as the settled benches do, and the fault check
-caught tests/faults/sink_resistor_length.patch in the same run.
+estimate from .noise, extracted amplifier and divider). Every run gave a value. The eco
+start-up of the model bench (bench/model_noise_start.sp) holds the divider at its off level
+through the operating point with bench/divider_off.inc, as the settled benches do
+(doc/failures/bench-model-start-divider.md), and the fault check caught
+tests/faults/sink_resistor_length.patch in the same run.
 
 ## Layout
 
@@ -278,26 +277,32 @@ enables it at 1 us (bench/started.inc).
 supply runs the XSPICE logic too, since its gates take the slower of their two delays for
 both edges (doc/failures/ctrl-xspice-stuck-gate.md).
 
-The clean-clone `.ci/run` of commit cd2822f on 2026-12-25 took 58.5 minutes on an otherwise
-idle 8-core machine (03:54 to 04:53), against the 25 minutes it must fit, so the run time is
-open in signoff/pending. The wall time of each run on the full machine, from its run folder
-(the last file written less the deck's own time), for the benches that take most of it:
+The clean-clone `.ci/run` of commit d76f7aa on 2026-12-25 took 122.1 minutes on an 8-core
+machine (15:36 to 17:38), against the 25 minutes it must fit and close to the 120 minutes at
+which CI stops, so the run time is open in signoff/pending. The wall time of each run on the
+full machine, from its run folder (the last file written less the first), for the benches
+that take most of it, beside the clean-clone run of cd2822f on another machine of the same
+kind (58.5 minutes):
 
-| Bench | Runs | Seconds a run | Minutes in all |
-|---|---|---|---|
-| ripple | 90 | 70 | 105 |
-| error | 180 | 28 | 86 |
-| error_held | 180 | 19 | 56 |
-| model | 33 | 87 | 48 |
-| ea_offset (aurel_ea) | 90 | 24 | 37 |
-| loop | 6 | 257 | 26 |
-| regulate | 3 | 422 | 21 |
-| supply | 3 | 289 | 15 |
-| iq | 1 | 475 | 8 |
+| Bench | Runs | Seconds a run | Minutes in all | Seconds a run, cd2822f |
+|---|---|---|---|---|
+| ripple | 90 | 157 | 235 | 70 |
+| error | 180 | 66 | 199 | 28 |
+| error_held | 180 | 40 | 119 | 19 |
+| loop | 12 | 546 | 109 | 257 (6 runs) |
+| model | 33 | 190 | 105 | 87 |
+| ea_offset (aurel_ea) | 90 | 56 | 84 | 24 |
+| regulate | 3 | 686 | 34 | 422 |
+| supply | 3 | 374 | 19 | 289 |
+| startup | 3 | 336 | 17 | |
+| iq | 1 | 998 | 17 | 475 |
 
-All runs together come to 453 minutes, besides the faults' runs (200 s for the three of
-aurel.toml). ea_offset now reads from 160 us, after the slowest ss_cold samples have settled,
-and the model bench runs 30 samples at tt and one run at each corner.
+All runs together come to 1009 minutes, besides the faults' runs (171 s for the three of
+aurel.toml). The sampled benches took about twice as long a run as in the run of cd2822f. Two error
+runs at ss_cold side by side, with two more on the machine, took about 35 s each, so this
+machine ran much slower fully loaded. The phase-margin rows now run at both ends of the rail
+(12 loop runs where there were 6), and startup runs at trtol 1 and reltol 1e-4; at this
+run's speeds the two add about 60 of the 1009 run-minutes.
 
 Each sampled run starts the regulator from off, because with EN high the operating-point
 search finds no solution (doc/failures/bench-settled-start.md). The logic is reset until the
@@ -320,8 +325,8 @@ two side by side on one core each, with the same figures:
 
 ea_offset's window has since moved back to 160 to 180 us, after two ss_cold samples of the
 clean-clone run of 6584197 were read while still slewing. With these changes the four benches
-still take 284 of the 453 run-minutes of the run above, where a 25-minute run on 8 cores has
-200 for everything.
+took 284 of the 453 run-minutes of the run of cd2822f, and 637 of the 1009 of the run above,
+where a 25-minute run on 8 cores has 200 for everything.
 
 `make demo` took 55 s on one core in a clean clone of cd2822f under /tmp with an empty HOME,
 build included (`time make demo`, while `make datasheet` ran on another core), and printed its
@@ -361,8 +366,8 @@ From commit 22a28fe, `signoff sim signoff/aurel.toml ctrl_rtl -j 1` and
 | ctrl_flow | hold_slack_ns | 0.167 | fast corner, READY's flop into the gate's latch |
 | ctrl_flow | violations | 0 | detailed-route DRC, antenna nets and KLayout DRC |
 
-The clean-clone .ci/run of cd2822f read the same five figures, the flow taking 85 s there on 2
-cores beside the other runs. The flow took 63 s on 2 cores. With NUM_CORES taken from nproc (8) it took 144 s while a CI
+The clean-clone .ci/run of d76f7aa read the same five figures, the flow taking 95 s there
+beside the other runs. The flow took 63 s on 2 cores. With NUM_CORES taken from nproc (8) it took 144 s while a CI
 run was loading the machine, with the same figures. The planted fault
 tests/faults/ctrl_ready_early.patch moves READY's compare one count early. signoff's fault
 check, run on 22a28fe with this fault alone, caught it with 346 failures in ctrl_rtl.
