@@ -110,7 +110,7 @@ bench is in doc/convergence.md.
 ![start-up and load step at tt](doc/demo_tt.png)
 
 The plot is written by `make demo` (scripts/demo.py, schematic of every block, tt), here from
-its run in a clean clone of cd2822f with an empty HOME.
+its run in a clean clone of 74e25ea with an empty HOME.
 
 ## Model
 
@@ -328,9 +328,9 @@ clean-clone run of 6584197 were read while still slewing. With these changes the
 took 284 of the 453 run-minutes of the run of cd2822f, and 637 of the 1009 of the run above,
 where a 25-minute run on 8 cores has 200 for everything.
 
-`make demo` took 55 s on one core in a clean clone of cd2822f under /tmp with an empty HOME,
+`make demo` took 82 s on one core in a clean clone of 74e25ea under /tmp with an empty HOME,
 build included (`time make demo`, while `make datasheet` ran on another core), and printed its
-figures (start-up 43.22 us, READY at 254 us, undershoot 105.5 mV, schematic, tt) and its plot.
+figures (start-up 43.13 us, READY at 254 us, undershoot 106.4 mV, schematic, tt) and its plot.
 
 ## Logic checks
 
