@@ -96,9 +96,10 @@ run, with aurel_ea and aurel_fb extracted (the model fault's figure is the model
 | tests/faults/ctrl_ready_early.patch (logic) | READY's compare one count early | ctrl_bench | 346 failures against 0 |
 
 The datasheet is doc/datasheet.md, and `make datasheet` remakes its plots and tables from a
-sign-off run (`make datasheet SIGNOFF_RUN=FOLDER SIGNOFF_SOURCE=TEXT`). It took 7.6 minutes at
-tt on one core after `make all` (`time make datasheet` on 85f49a8), where its last step stopped
-on the logic benches' run folders; scripts/datasheet.py was fixed and run alone after it.
+sign-off run (`make datasheet SIGNOFF_RUN=FOLDER SIGNOFF_SOURCE=TEXT`). It took 14.9 minutes at
+tt on one core after `make all` (`time make datasheet`, started on 7e4e430, with make demo on
+another core for part of it); its plots were drawn again on 9f88f24 from the same runs, so that
+their footers name a commit without local changes.
 
 What chopping buys, held against chopped output error at each corner and supply, is in
 doc/chopping.md. Figures at the corner crossings are in doc/crossings.md, from `make crossings`.
