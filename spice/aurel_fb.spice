@@ -75,7 +75,7 @@ XRX4 rx3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=36.29
 * At full load the local loop's flat gain is G2 times Rx, and G2 grows with the load, so a
 * fixed leg cannot serve both ends: 4.8 kOhm left 38.7 deg at 3 mA, ss_cold and 1.95 V, and
 * less Rx took 100 uA below 51 deg (doc/failures/ea-local-loop-top-of-rail.md).
-XRXN1 m rxn VSS sky130_fd_pr__res_high_po w=0.69 l=29
+XRXN1 m rxn VSS sky130_fd_pr__res_high_po w=0.69 l=29  $ narrower, so 14 kOhm fits the eco strips' length
 * load-tracking leg
 * Gate on X, so its overdrive is the driver's and its conductance follows G2 in strong
 * inversion, at any corner. Off at light load. It carries no DC, since m sits at VSS.
