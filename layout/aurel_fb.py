@@ -147,7 +147,7 @@ def draw():
     ground = rx_heads[4]["top"]
     top.box("met1", tap.left, tap.bottom, ground.center_x, tap.top)
 
-    # guard ring, the only substrate tie
+    # guard ring, the substrate tie beside the tracking leg's tap, both on VSS
     ring_bottom = switch_y - 5.0
     ring_left = x0 - SEG_PITCH
     ring_right = rx0 + 4 * RX_PITCH + 6.0
